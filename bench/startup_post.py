@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+COMMANDED = {"low": 0.0, "high": 180.0}
+
+
+def figures(path, commanded):
+    time, (enable, ap, an, bp, bn) = measure.read_vectors(path)
+    # en pin 50% crossing, half its settled high level
+    edges = measure.crossings(time, enable, 0.5 * enable[-1], "rise")
+    if len(edges) == 0:
+        raise measure.MeasureError(f"{path}: en never rises")
+    core_a, core_b = ap - an, bp - bn
+    t90 = measure.envelope_t90(time, core_a, edges[0])
+    phase = measure.phase_deg(time, core_a, core_b, cycles=20)
+    return 1e9 * t90, measure.phase_error_deg(phase, commanded)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    lines = []
+    try:
+        for band, commanded in COMMANDED.items():
+            t90, error = figures(os.path.join(folder, f"startup_{band}.txt"), commanded)
+            lines += [f"{band}_t90_ns = {t90:.4g}", f"{band}_phase_err_deg = {error:.4g}"]
+    except (measure.MeasureError, OSError) as error:
+        print(f"startup_post.py: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+.subckt vinmode_lobuf_inv a y vp vn
+* unit inverter: every gain stage is built from it, so trip points match
+* p three times n: equal large-signal pull-up and pull-down at ss_cold
+xn y a vn vn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp y a vp vp sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends
+
+.subckt vinmode_lobuf_amp in out fb vp vn vss
+* ac-coupled inverter held at its trip point; the parent ties fb to out
+xc in g sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* about 48 kohm: the bias loop crosses over near 300 MHz, far below the signal
+xr fb g vss sky130_fd_pr__res_high_po w=0.35 l=50
+xi g out vp vn vinmode_lobuf_inv
+* wire load estimate
+cw out vss 0.3f
+.ends
+
+.subckt vinmode_lobuf_side in out a1 f1 a2 f2 a3 f3 enb vdd vdrv vlo vss
+* three self-biased stages, so offsets do not build up along the chain
+xa1 in a1 f1 vdd vlo vss vinmode_lobuf_amp
+xa2 a1 a2 f2 vdd vlo vss vinmode_lobuf_amp
+xa3 a2 a3 f3 vdd vlo vss vinmode_lobuf_amp
+xi4 a3 a4 vdrv vss vinmode_lobuf_inv
+* driver: 30 fF rail to rail at 2.7 GHz at ss_cold; standard pmos for its drive per gate capacitance
+xdn out a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdp out a4 vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* output low while disabled
+xdl out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* wire load estimate
+cw4 a4 vss 0.3f
+cwo out vss 2f
+.ends
+
+.subckt vinmode_lobuf_rails en enb vdd vdrv vlo vss
+xen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* gain stages of both sides share one footer, where their signal currents cancel;
+* 20 mV across it at ff_hot
+xft vlo en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xcl vlo vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* disabled: lift the footer node so that every gain node settles at vdd at once
+xpu vlo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* drivers behind an hvt header, as lvt and standard pmos leak too much at ff_hot;
+* it droops under 70 mV at ss_cold with its decoupling
+xhd vdrv enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xcd vdrv vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends
+
+.subckt vinmode_lobuf inp inn outp outn en vdd vss
+xr en enb vdd vdrv vlo vss vinmode_lobuf_rails
+* five inversions: inp gives outn
+xsp inp outn ap1 ap1 ap2 ap2 ap3 ap3 enb vdd vdrv vlo vss vinmode_lobuf_side
+xsn inn outp an1 an1 an2 an2 an3 an3 enb vdd vdrv vlo vss vinmode_lobuf_side
+.ends

@@ -1,0 +1,27 @@
+.subckt vinmode_polsw ap an bp bn even_on odd_on vdd vss
+* complements
+xie even_off even_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe even_off even_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xio odd_off odd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo odd_off odd_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* in-phase pairs ap-bp, an-bn: lvt, 10 fingers of 4 um; they only force the mode, no mode current flows
+xne1 ap even_on bp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xpe1 ap even_off bp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xne2 an even_on bn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xpe2 an even_off bn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+
+* antiphase pairs ap-bn, an-bp
+xno1 ap odd_on bn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xpo1 ap odd_off bn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xno2 an odd_on bp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xpo2 an odd_off bp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+
+* mode capacitors, loaded only in antiphase: narrow the high band's relative range
+xcxp ap bp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xcxn an bn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+
+* wire load estimate
+cwe even_off vss 5f
+cwo odd_off vss 5f
+.ends

@@ -1,0 +1,26 @@
+.subckt vinmode_tail vdd vss en ct
+
+* enable inverse
+xinverter_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pulls the 3 pf switch gate in about 1 ns
+xinverter_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* supply switch
+* the lvt mirror alone would leak about 6 ua at ff_hot with its gate at vdd,
+* so a standard-vt switch at l = 0.5, under 1 na there, opens its source
+xswitch rail en_b vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638 ; about 0.1 v drop at 4 to 8 ma
+
+* reference
+xresistor rail nbias vss sky130_fd_pr__res_high_po w=1.41 l=14.5 ; 220 ua at tt, 170 ua at ss_cold
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; long l for the 1:1 mirror
+xnclamp nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mirror
+xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpdiode pbias pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 10 um fingers as the output
+xpmirror ct pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5 ; 24x, vsd 0.63 against vdsat 0.25 with ct at 0.9 v, ss_cold
+
+* gate pre-bias
+* the mirror gate rests at vss while the switch is open, so its 1.3 pf
+* need not slew at start; the switch's own turn-on limits the first step
+xprebias pbias en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
