@@ -36,34 +36,34 @@ Two identical NMOS cross-coupled cores share one four-port coil. Their relative 
 
 Every figure below comes from an ngspice run of the schematic (no layout is drawn yet) with the kit's devices, through `signoff sim` or `signoff run` of `signoff/vinmode.toml`, at the corner named. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Open rows are listed in `signoff/pending`.
 
-Figures from `signoff sim` of each bench at each corner on the schematic; the search rows come from the whole circuit with the logic co-simulated. The start-up figures are the nominal run (seed 1) at each corner; `signoff run` repeats them over 10 mismatch seeds.
+Figures from `signoff sim` of each bench at each corner on the schematic; the search rows come from the whole circuit with the logic co-simulated. The start-up figures are the worst of 10 mismatch seeds at each corner.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| low band, code 30 (second-lowest) | at most 1.70 GHz | 1.610 | 1.610 | 1.610 | coverage |
-| low band, code 1 (second-highest) | at least 1.90 GHz | 1.996 | 2.085 | 1.926 | coverage |
-| high band, code 30 | at most 2.36 GHz | 2.240 | 2.167 | 2.289 | coverage |
-| high band, code 1 | at least 2.52 GHz | 2.629 | 2.605 | 2.632 | coverage |
-| largest step in the low band | 16 MHz (budget) | 16.0 | 18.3 | 13.8 | coverage |
-| largest step in the high band | 16 MHz (budget) | 15.1 | 18.1 | 12.7 | coverage |
-| start-up, low band, en to 90% of the ap-an envelope | at most 150 ns | 4.9 | 5.0 | 5.0 | startup |
-| start-up, high band | at most 150 ns | 5.2 | 6.6 | 4.6 | startup |
-| polarity error, low band (commanded 0 deg) | at most 15 deg | 0.03 | 0.05 | 0.02 | startup |
-| polarity error, high band (commanded 180 deg) | at most 15 deg | 0.04 | 0.06 | 0.03 | startup |
-| short-window search, low band, 1830 MHz: gap to the static sweep's best code | at most 4 codes | 1 | 1 | SEARCH_LOW_FF | search_low |
-| short-window search, high band, 2440 MHz | at most 4 codes | 1 | SEARCH_HIGH_SS | SEARCH_HIGH_FF | search_high |
-| wake: en to done, high band | at most 6 us | 4.76 | | | search_high |
-| phase noise at 1 MHz, low band (Leeson estimate) | at most -105 dBc/Hz (stretch -110) | -113.1 | -115.9 | -114.1 | phase_noise |
-| phase noise at 1 MHz, high band (Leeson estimate) | at most -105 dBc/Hz (stretch -110) | -112.4 | -114.7 | -113.3 | phase_noise |
-| phase-noise difference between the bands | stretch: 3 dB | 0.69 | 1.21 | 0.74 | phase_noise |
-| supply power, worse band (high), analog top | at most 20 mW at tt | 14.0 | | | power |
-| power-down current, analog top | at most 5 uA at ff_hot | | | 0.26 | powerdown |
-| prescaler: highest input that divides by 16 | at least 2.7 GHz | 3.5 | 3.1 | 3.5 | prescaler |
-| buffer bias loop phase margin | at least 45 deg | 69.4 | 67.8 | 75.2 | buffer |
-| band arriving 0.2 ns after en: wrong pair at the end | 0 | 0 | | | cal_smoke (logic only) |
-| both pairs closed at once | 0 | 0 | | | cal_smoke (logic only) |
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| low band, code 30 (second-lowest) | at most 1.70 GHz | 1.610 | 1.610 | 1.610 | coverage | schematic |
+| low band, code 1 (second-highest) | at least 1.90 GHz | 1.996 | 2.085 | 1.926 | coverage | schematic |
+| high band, code 30 | at most 2.36 GHz | 2.240 | 2.167 | 2.289 | coverage | schematic |
+| high band, code 1 | at least 2.52 GHz | 2.629 | 2.605 | 2.632 | coverage | schematic |
+| largest step in the low band | 16 MHz (budget) | 16.0 | 18.3 | 13.8 | coverage | schematic |
+| largest step in the high band | 16 MHz (budget) | 15.1 | 18.1 | 12.7 | coverage | schematic |
+| start-up, low band, en to 90% of the ap-an envelope | at most 150 ns | 5.2 | 5.6 | 5.1 | startup | schematic |
+| start-up, high band | at most 150 ns | 5.6 | 8.0 | 5.3 | startup | schematic |
+| polarity error, low band (commanded 0 deg) | at most 15 deg | 0.05 | 0.06 | 0.04 | startup | schematic |
+| polarity error, high band (commanded 180 deg) | at most 15 deg | 0.05 | 0.10 | 0.06 | startup | schematic |
+| short-window search, low band, 1830 MHz: gap to the static sweep's best code | at most 4 codes | 1 | 1 | 1 | search_low | schematic |
+| short-window search, high band, 2440 MHz | at most 4 codes | 1 | 0 | 1 | search_high | schematic |
+| wake: en to done, high band | at most 6 us at tt | 4.76 | 4.76 | 5.45 | search_high | schematic |
+| phase noise at 1 MHz, low band (Leeson estimate) | at most -105 dBc/Hz (stretch -110) | -113.1 | -115.9 | -114.1 | phase_noise | schematic |
+| phase noise at 1 MHz, high band (Leeson estimate) | at most -105 dBc/Hz (stretch -110) | -112.4 | -114.7 | -113.3 | phase_noise | schematic |
+| phase-noise difference between the bands | stretch: 3 dB | 0.69 | 1.21 | 0.74 | phase_noise | schematic |
+| supply power, worse band (high), analog top | at most 20 mW at tt | 14.0 | | | power | schematic |
+| power-down current, analog top | at most 5 uA at ff_hot | | | 0.26 | powerdown | schematic |
+| prescaler: highest input that divides by 16 | at least 2.7 GHz | 3.5 | 3.1 | 3.5 | prescaler | schematic |
+| buffer bias loop phase margin | at least 45 deg | 69.4 | 67.8 | 75.2 | buffer | schematic |
+| band arriving 0.2 ns after en: wrong pair at the end | 0 | 0 | | | cal_smoke | logic in d_cosim |
+| both pairs closed at once | 0 | 0 | | | cal_smoke | logic in d_cosim |
 
-At tt the search found code 12 in the high band (best code 11, 2.443 GHz; 2440 MHz target) and code 11 in the low band (best code 10), with the LO at 1.821 GHz for 1830 MHz; one count of the short window is 32 MHz. The power figure leaves out the logic, whose power comes from its flow, and the power-down figure leaves out the logic's leakage; neither exists yet. Not built yet, and so not measured: the residual after the full-window search and the model's agreement (the model), the logic's bench, reset test and flow, the core layout and the extracted-core runs. They stand in `signoff/pending`.
+At tt the search found code 12 in the high band, with the LO at 2.429 GHz for a 2440 MHz target (best code 11, 2.443 GHz), and code 11 in the low band, with the LO at 1.821 GHz for 1830 MHz (best code 10); one count of the short window is 32 MHz. These frequencies come from 25 ps steps, which read about 1.5% low, in both the co-simulation and its static sweep. The power figure leaves out the logic, whose power comes from its flow, and the power-down figure leaves out the logic's leakage; neither exists yet. Not built yet, and so not measured: the residual after the full-window search and the model's agreement (the model), the logic's bench, reset test and flow, the core layout and the extracted-core runs. They stand in `signoff/pending`.
 
 Other block figures (block benches, not rows of the specification): the coil gives L_even = 8.12 nH and L_odd = 3.42 nH (ratio 2.37, within 0.7% of the netlist formulas), Q 9.6 and 9.75 (coil bench, tt). A bank unit steps 17.2 fF on against 2.7 fF off, Q 43 at 2.5 GHz (bank bench, tt). The tail gives 5.55, 3.86 and 7.47 mA at tt, ss_cold and ff_hot and reaches 90% within 2.2 ns of en (tail bench). The polarity gates measure 40 Ohm at the rest voltage at tt and up to 555 Ohm at ss_cold (polsw bench), over their 30 Ohm budget.
 
@@ -71,7 +71,7 @@ Other block figures (block benches, not rows of the specification): the coil giv
 
 The project needs the chip machine's tools on PATH: ngspice 45 with Verilator (`ngspice vlnggen`) for the co-simulation, Icarus Verilog for the logic tests, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `tools/setup` installs what is missing from the package registries and stops with a message for a tool that only the machine image provides.
 
-A whole wake and search at typical, from power-down, with the logic co-simulated on the transistor circuit; it prints the found code, the LO frequency at that code and the time from en to done (about 35 CPU-minutes):
+A whole wake and search at typical, from power-down, with the logic co-simulated on the transistor circuit; it prints the found code, the LO frequency at that code and the time from en to done (30 to 40 CPU-minutes):
 
     make wake
 
@@ -87,10 +87,10 @@ Measured on this machine, one ngspice thread a run. CI runs on the developer's m
 
 | bench | runs in `signoff run` | CPU a run | CPU in all |
 |---|---|---|---|
-| search_high | 3 corners | 35 to 55 min | about 135 min |
-| search_low | 3 corners | 40 to 55 min | about 140 min |
+| search_high | 3 corners | 28 to 45 min | about 100 min |
+| search_low | 3 corners | 40 to 55 min | about 140 min, measured before the run ended at done; about 110 min now |
 | coverage | 3 corners | 12.5 min | 37 min |
-| startup | 3 corners x 10 seeds | 47 s | 24 min |
+| startup | 3 corners x 10 seeds | 44 s | 22 min |
 | prescaler | 3 corners | 76 to 94 s | 4.3 min |
 | phase_noise | 3 corners | 23 s | 1.2 min |
 | power | tt | 53 s | 0.9 min |
@@ -99,7 +99,7 @@ Measured on this machine, one ngspice thread a run. CI runs on the developer's m
 | cal_smoke | tt | 4 s | 0.1 min |
 | pytest and the Verilator build | | | 1.5 min |
 
-The whole sign-off takes about 340 CPU-minutes, over its budget of 180, and about an hour on 8 cores; the co-simulations are the cause, and the item stands in `signoff/pending`.
+The whole sign-off takes about 280 to 310 CPU-minutes, over its budget of 180, and about an hour on 8 cores; the co-simulations are the cause, and the item stands in `signoff/pending`.
 
 ## Files
 
