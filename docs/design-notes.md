@@ -14,6 +14,8 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **Whole-circuit transients were too slow for the sign-off's CPU budget.** At 5 ps steps the whole analog top took 1.66 s of CPU per ns, so a 6 us co-simulation would take about three hours. About 80% of that was the buffers and the prescaler, whose fast edges cost iterations. The co-simulations and their static sweeps now run with 25 ps steps and reltol = 5e-3, about 0.35 s per ns. That reads frequencies about 1.5% low, the same in the co-simulation and in its own static sweep, so the code gap is unaffected. A co-simulation still takes about 41 CPU-minutes (search_high at tt), so the sign-off exceeds its CPU budget; see `signoff/pending`.
 
+**A stop condition outlived its analysis.** The co-simulation ends when done rises (`stop when`), which saves about a fifth of its time. The condition stays armed for the following transients, which then stopped at once; `delete all` after the co-simulation clears it.
+
 **The static sweep's forced code did not reach the bank.** Forcing the code through XSPICE gates ahead of the logic's output bridges left every bit at 0 in the following transients. The sweep now forces each pin through a 1 Ohm resistor from a bench source, switched from 1 TOhm by `alter`, over the logic's own 1 kOhm.
 
 **Coverage steps were noisy at 10 ps.** With 10 ps steps single codes moved by up to 10 MHz against their neighbours (one step read 2 MHz, the next 28 MHz), whatever the tolerance, because the placement of the time steps changes from code to code. At 5 ps the steps are smooth, so the coverage bench runs at 5 ps and 10 cycles a code (about 13 CPU-minutes a corner).
