@@ -83,7 +83,7 @@ The tests: the pytest suite, then the whole sign-off (`signoff run signoff/vinmo
 
 ## CPU time of the benches
 
-Measured on this machine, one ngspice thread a run. CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
+Measured on this machine, one ngspice thread a run, from single `signoff sim` runs of each bench. CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
 
 | bench | runs in `signoff run` | CPU a run | CPU in all |
 |---|---|---|---|
@@ -99,7 +99,7 @@ Measured on this machine, one ngspice thread a run. CI runs on the developer's m
 | cal_smoke | tt | 4 s | 0.1 min |
 | pytest and the Verilator build | | | 1.5 min |
 
-The whole sign-off takes about 280 to 310 CPU-minutes, over its budget of 180, and about an hour on 8 cores; the co-simulations are the cause, and the item stands in `signoff/pending`.
+A whole `.ci/run` on a clean clone took 226 CPU-minutes and 44 minutes on 8 cores (`time` of the run), over the sign-off's budget of 180 CPU-minutes; the single runs above add up to more because several ran side by side with other work. The co-simulations are the cause, and the item stands in `signoff/pending`.
 
 ## Files
 
