@@ -113,8 +113,8 @@ let t2 = 0
 save en done b4 b3 b2 b1 b0 even_on odd_on
 
 * wake and search, 25 ps steps: the static sweep below uses the same, so they agree.
-* the run ends when done rises, or at 6.1 us from en
-stop when v(done) > 0.9
+* the run ends when done rises, or at 6.1 us from en; 1.2 v lies above half of every corner's supply
+stop when v(done) > 1.2
 tran 25p 6.15u
 delete all
 let wake = vecmin(time + 1 - (v(en) gt half))
