@@ -71,7 +71,7 @@ Other block figures (block benches, not rows of the specification): the coil giv
 
 The project needs the chip machine's tools on PATH: ngspice 45 with Verilator (`ngspice vlnggen`) for the co-simulation, Icarus Verilog for the logic tests, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. `tools/setup` installs what is missing from the package registries and stops with a message for a tool that only the machine image provides.
 
-A whole wake and search at typical, from power-down, with the logic co-simulated on the transistor circuit; it prints the found code, the LO frequency at that code and the time from en to done (30 to 40 CPU-minutes):
+A whole wake and search at typical, from power-down, with the logic co-simulated on the transistor circuit; it prints the found code, the LO frequency at that code and the time from en to done (15 to 25 CPU-minutes):
 
     make wake
 
@@ -83,23 +83,22 @@ The tests: the pytest suite, then the whole sign-off (`signoff run signoff/vinmo
 
 ## CPU time of the benches
 
-Measured on this machine, one ngspice thread a run, from single `signoff sim` runs of each bench. CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
+Measured in a whole `.ci/run` on a clean clone on this machine (8 cores), one ngspice thread a run. CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
 
 | bench | runs in `signoff run` | CPU a run | CPU in all |
 |---|---|---|---|
-| search_high | 3 corners | 28 to 45 min | about 100 min |
-| search_low | 3 corners | 40 to 55 min | about 140 min, measured before the run ended at done; about 110 min now |
-| coverage | 3 corners | 12.5 min | 37 min |
-| startup | 3 corners x 10 seeds | 44 s | 22 min |
-| prescaler | 3 corners | 76 to 94 s | 4.3 min |
-| phase_noise | 3 corners | 23 s | 1.2 min |
-| power | tt | 53 s | 0.9 min |
-| powerdown | ff_hot | 16 s | 0.3 min |
-| buffer | 3 corners | 1.6 s | 0.1 min |
-| cal_smoke | tt | 4 s | 0.1 min |
-| pytest and the Verilator build | | | 1.5 min |
+| search_low | 3 corners | 17 to 23 min | 60.5 min |
+| search_high | 3 corners | 15 to 24 min | 56.6 min |
+| coverage | 3 corners | 7 min | 21.1 min |
+| startup | 3 corners x 10 seeds | 21 to 34 s | 12.7 min |
+| prescaler | 3 corners | 41 to 47 s | 2.2 min |
+| phase_noise | 3 corners | 11 to 14 s | 0.6 min |
+| power | tt | 32 s | 0.5 min |
+| powerdown | ff_hot | 8 s | 0.1 min |
+| buffer | 3 corners | under 1 s | |
+| cal_smoke | tt | 2 s | |
 
-A whole `.ci/run` on a clean clone took 226 CPU-minutes and 44 minutes on 8 cores (`time` of the run), over the sign-off's budget of 180 CPU-minutes; the single runs above add up to more because several ran side by side with other work. The co-simulations are the cause, and the item stands in `signoff/pending`.
+The whole run took 154 CPU-minutes and 31 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite and the Verilator build). Single runs made beside other work while designing took up to twice as long.
 
 ## Files
 

@@ -12,7 +12,7 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 ## Simulation
 
-**Whole-circuit transients were too slow for the sign-off's CPU budget.** At 5 ps steps the whole analog top took 1.66 s of CPU per ns, so a 6 us co-simulation would take about three hours. About 80% of that was the buffers and the prescaler, whose fast edges cost iterations. The co-simulations and their static sweeps now run with 25 ps steps and reltol = 5e-3, about 0.35 s per ns. That reads frequencies about 1.5% low, the same in the co-simulation and in its own static sweep, so the code gap is unaffected. A co-simulation still takes about 41 CPU-minutes (search_high at tt), so the sign-off exceeds its CPU budget; see `signoff/pending`.
+**Whole-circuit transients were too slow for the sign-off's CPU budget.** At 5 ps steps the whole analog top took 1.66 s of CPU per ns, so a 6 us co-simulation would take about three hours. About 80% of that was the buffers and the prescaler, whose fast edges cost iterations. The co-simulations and their static sweeps now run with 25 ps steps and reltol = 5e-3, about 0.35 s per ns. That reads frequencies about 1.5% low, the same in the co-simulation and in its own static sweep, so the code gap is unaffected. A co-simulation that ran to 6.15 us still took about 41 CPU-minutes; ending it when done rises, and running it without other work beside it, brought each to 15 to 24 CPU-minutes, and the whole sign-off to 154.
 
 **A stop condition outlived its analysis.** The co-simulation ends when done rises (`stop when`), which saves about a fifth of its time. The condition stays armed for the following transients, which then stopped at once; `delete all` after the co-simulation clears it. The condition first stopped at 0.9 V, below half the supply at ff_hot (0.99 V), where the bench then reads done as not risen unless the step after the crossing happens to exceed half; it now stops at 1.2 V, above half of every corner's supply.
 
