@@ -13,5 +13,5 @@ The plan was reviewed before design by reading the specification, the locked lim
 | R7 end codes | tgt below code 31 counts code 32, wrapping to 0 | high | no neighbour count at c = 31; absolute distances | tests/test_cal_search.py end-code cases, both bands, and that code 0 is never visited on the way to 31 |
 | R8 polarity gates off at ss_cold | NMOS overdrive 0.05 V at 0.85 V rest | high | lvt transmission gates; a wide pair for a low rest voltage; a .dc on-resistance bench | polsw bench at each corner |
 | R9 stale synchronisers close the wrong pair | high-band wake after a low-band power-down | high | the pair at wake comes from the latch; the sequence starts once the synchronisers fill, and their first values are no change | tests/test_cal_search.py wake cases; cal_smoke bench (pair_overlap = 0) |
-| R10 CI time and residual rounding | 11 CPU-hours of sign-off; tgt in 2 MHz units | high | frequency transients from an .ic near full amplitude; co-simulations first with `minutes`; tgt in MHz | CPU times recorded in the README. The co-simulations still take about half an hour each (see the design notes); the model's 1 MHz target sweep is pending with the model |
+| R10 CI time and residual rounding | 11 CPU-hours of sign-off; tgt in 2 MHz units | high | frequency transients from an .ic near full amplitude; co-simulations first with `minutes`; tgt in MHz | CPU times recorded in the README: the whole sign-off took 154 CPU-minutes, each co-simulation 15 to 24 and ending when done rises; the model's 1 MHz target sweep is pending with the model |
 | S1 band arriving just after en | band changes 0.2 ns after en: the latch holds the old band, the synchronisers fill with the new one and, as first values are no change, done rises with the wrong pair closed | high | once the synchronisers fill, the synchronised band is compared with the band the pairs use; a difference is a band change: both pairs open, the new band is taken, and the search restarts | tests/test_cal_search.py (band after en, both directions); cal_smoke bench second case (late_even_on = 1, late_odd_on = 0) |
