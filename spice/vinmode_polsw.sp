@@ -17,11 +17,11 @@ xpo1 ap odd_off bn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6
 xno2 an odd_on bp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
 xpo2 an odd_off bp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
 
-* mode capacitors, loaded only in antiphase: narrow the high band's relative range
-xcxp ap bp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xcxn an bn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* mode capacitors, loaded only in antiphase: narrow the high band's relative range.
+* each is two halves facing opposite ways, so every tank node carries one bottom plate
+xcxp1 ap bp sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65
+xcxp2 bp ap sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65
+xcxn1 an bn sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65
+xcxn2 bn an sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65
 
-* wire load estimate
-cwe even_off vss 5f
-cwo odd_off vss 5f
 .ends

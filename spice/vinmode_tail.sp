@@ -17,7 +17,7 @@ xnclamp nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * mirror
 xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpdiode pbias pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 10 um fingers as the output
-xpmirror ct pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5 ; 24x, vsd 0.63 against vdsat 0.25 with ct at 0.9 v, ss_cold
+xpmirror ct pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=290 l=0.5 nf=29 ad=42.05 as=43.5 pd=298.4 ps=313.6 ; 14.5x: a smaller swing moves the tank's capacitance less between corners
 
 * gate pre-bias
 * the mirror gate rests at vss while the switch is open, so its 1.3 pf
