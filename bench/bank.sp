@@ -1,4 +1,5 @@
 bank unit: differential capacitance and Q, on and off
+.include spice/vinmode_bank_unit.sp
 vdd vdd 0 {vdd}
 von bon 0 {vdd}
 voff boff 0 0

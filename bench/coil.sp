@@ -1,4 +1,5 @@
 coil: inductance and q per mode, coil and polarity switches from each core's port
+.include spice/vinmode_polsw.sp
 * all four tank nodes driven in the mode's phase, so each core's own port admittance
 * includes the couplings; ct and the dc rest sit on one source, as at the tank's virtual ground
 
@@ -82,8 +83,8 @@ let l_ratio = l_even/l_odd
 let c_mode_ff = 1e15*c_odd
 let c_even_ff = 1e15*c_even
 * netlist formulas with the coil's defaults
-let l1 = 3.067e-9
-let l2 = 1.227e-9
+let l1 = 3.767e-9
+let l2 = 1.285e-9
 let k = 0.3
 let k2 = 0.3
 let f_odd_nh = 1e9*2*l1*(1 - k)

@@ -1,7 +1,5 @@
 * static sweep of the codes in both bands, whole analog top; the deck sets ends_only
 .include spice/vinmode.sp
-.include spice/vinmode_core.sp
-.include spice/vinmode_bank.sp
 
 * supply and enable through real impedances
 vdd vdd 0 {vdd}
@@ -34,7 +32,8 @@ rc2 c2 b2 1k
 rc1 c1 b1 1k
 rc0 c0 b0 1k
 
-* start near full amplitude; the closed pair sets core b. 5 ps steps: at 10 ps the step placement moves single codes by up to 10 mhz
+* start near full amplitude; the closed pair sets core b. 5 ps steps: at 10 ps the step placement moves single codes by up to 10 mhz.
+* the .ic drives current through the coil's dc path, so the count starts at the 10th cycle, once the envelope has settled
 .ic v(xdut.ap)=0.95 v(xdut.an)=0.35
 .options klu
 
@@ -60,12 +59,12 @@ foreach band 0 1
     alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
     alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
     alter vc0 dc = (code - 2*floor(code/2))*vsup
-    tran 5p 9.5n 0
+    tran 5p 15n 0
     let vdiff = v(xdut.ap) - v(xdut.an)
     let t1 = 0
     let t2 = 0
-    meas tran t1 when vdiff=0 rise=4
-    meas tran t2 when vdiff=0 rise=14
+    meas tran t1 when vdiff=0 rise=10
+    meas tran t2 when vdiff=0 rise=20
     if t2 <= t1
       echo "coverage: frequency measure failed at band $band code $&code"
       quit 1

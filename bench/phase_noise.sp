@@ -11,8 +11,6 @@ phase_noise: leeson estimate at 1 mhz offset, both bands, code 16
 * ps the tank power per core, vpk^2 / (2 rp_core); the switched pair puts both
 *   cores in parallel at ap-an, so rp_core = 2 rp.
 .include spice/vinmode.sp
-.include spice/vinmode_core.sp
-.include spice/vinmode_bank.sp
 
 vsupply vdd 0 {vdd}
 

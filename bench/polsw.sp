@@ -1,4 +1,5 @@
 polsw: on-resistance of the four transmission gates against node voltage
+.include spice/vinmode_polsw.sp
 * ap and an sit 10 mv above bp and bn, all swept together; each core-a source then
 * carries one closed gate's current (plus an open gate's leakage, under a na)
 

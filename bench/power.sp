@@ -2,8 +2,6 @@ power: supply power of the analog top running at code 16, each band
 * the logic's own power comes from its flow and is not included here; the logic's
 * pins are driven from ideal levels through 1 kohm, so their current is not counted
 .include spice/vinmode.sp
-.include spice/vinmode_core.sp
-.include spice/vinmode_bank.sp
 
 vsupply vdd 0 {vdd}
 

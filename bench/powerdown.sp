@@ -3,8 +3,6 @@ powerdown: supply current of the analog top with en low
 * included: its driven pins are held low through 1 kohm, and b4 is tried both low and
 * high (the logic resets to code 16 while en is low); the worse is printed
 .include spice/vinmode.sp
-.include spice/vinmode_core.sp
-.include spice/vinmode_bank.sp
 
 vsupply vdd 0 {vdd}
 

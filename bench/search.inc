@@ -1,7 +1,5 @@
 * whole circuit from power-down, logic through d_cosim; the deck sets band_level and target (mhz)
 .include spice/vinmode.sp
-.include spice/vinmode_core.sp
-.include spice/vinmode_bank.sp
 .func level(value, weight) {vdd * (floor(value / weight) - 2 * floor(value / (2 * weight)))}
 
 vsupply vdd 0 {vdd}

@@ -1,7 +1,5 @@
 startup: en pin to 90% of the settled tank envelope and core-to-core phase, both bands, code 16
 .include spice/vinmode.sp
-.include spice/vinmode_core.sp
-.include spice/vinmode_bank.sp
 
 vsupply vdd 0 {vdd}
 
