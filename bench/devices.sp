@@ -54,16 +54,16 @@ set devices = ( $devices polsw xpol.xne2 an even_on bn vss polsw xpol.xpe2 an ev
 set devices = ( $devices polsw xpol.xno1 ap odd_on bn vss polsw xpol.xpo1 ap odd_off bn vdd )
 set devices = ( $devices polsw xpol.xno2 an odd_on bp vss polsw xpol.xpo2 an odd_off bp vdd )
 set devices = ( $devices bias xbias.xfe foot even_on vss vss bias xbias.xfo foot odd_on vss vss )
-set devices = ( $devices bank xbanka.xin0 abb0 b0 vss vss bank xbanka.xip0 abb0 b0 vbias vdd bank xbanka.xu0.xsw ax0 b0 ay0 vss )
-set devices = ( $devices bank xbanka.xin1 abb1 b1 vss vss bank xbanka.xip1 abb1 b1 vbias vdd bank xbanka.xu1a.xsw ax0 b1 ay0 vss )
-set devices = ( $devices bank xbanka.xin2 abb2 b2 vss vss bank xbanka.xip2 abb2 b2 vbias vdd bank xbanka.xu2a.xsw ax0 b2 ay0 vss )
-set devices = ( $devices bank xbanka.xin3 abb3 b3 vss vss bank xbanka.xip3 abb3 b3 vbias vdd bank xbanka.xu3_0.xsw ax0 b3 ay0 vss )
-set devices = ( $devices bank xbanka.xin4 abb4 b4 vss vss bank xbanka.xip4 abb4 b4 vbias vdd bank xbanka.xu4_0.xsw ax0 b4 ay0 vss )
-set devices = ( $devices bank xbankb.xin0 bbb0 b0 vss vss bank xbankb.xip0 bbb0 b0 vbias vdd bank xbankb.xu0.xsw bx0 b0 by0 vss )
-set devices = ( $devices bank xbankb.xin1 bbb1 b1 vss vss bank xbankb.xip1 bbb1 b1 vbias vdd bank xbankb.xu1a.xsw bx0 b1 by0 vss )
-set devices = ( $devices bank xbankb.xin2 bbb2 b2 vss vss bank xbankb.xip2 bbb2 b2 vbias vdd bank xbankb.xu2a.xsw bx0 b2 by0 vss )
-set devices = ( $devices bank xbankb.xin3 bbb3 b3 vss vss bank xbankb.xip3 bbb3 b3 vbias vdd bank xbankb.xu3_0.xsw bx0 b3 by0 vss )
-set devices = ( $devices bank xbankb.xin4 bbb4 b4 vss vss bank xbankb.xip4 bbb4 b4 vbias vdd bank xbankb.xu4_0.xsw bx0 b4 by0 vss )
+set devices = ( $devices bank xbanka.xin0 abb0 b0 vlow vss bank xbanka.xip0 abb0 b0 vbias vdd bank xbanka.xu0.xsw ax0 b0 ay0 vss )
+set devices = ( $devices bank xbanka.xin1 abb1 b1 vlow vss bank xbanka.xip1 abb1 b1 vbias vdd bank xbanka.xu1a.xsw ax0 b1 ay0 vss )
+set devices = ( $devices bank xbanka.xin2 abb2 b2 vlow vss bank xbanka.xip2 abb2 b2 vbias vdd bank xbanka.xu2a.xsw ax0 b2 ay0 vss )
+set devices = ( $devices bank xbanka.xin3 abb3 b3 vlow vss bank xbanka.xip3 abb3 b3 vbias vdd bank xbanka.xu3_0.xsw ax0 b3 ay0 vss )
+set devices = ( $devices bank xbanka.xin4 abb4 b4 vlow vss bank xbanka.xip4 abb4 b4 vbias vdd bank xbanka.xu4_0.xsw ax0 b4 ay0 vss )
+set devices = ( $devices bank xbankb.xin0 bbb0 b0 vlow vss bank xbankb.xip0 bbb0 b0 vbias vdd bank xbankb.xu0.xsw bx0 b0 by0 vss )
+set devices = ( $devices bank xbankb.xin1 bbb1 b1 vlow vss bank xbankb.xip1 bbb1 b1 vbias vdd bank xbankb.xu1a.xsw bx0 b1 by0 vss )
+set devices = ( $devices bank xbankb.xin2 bbb2 b2 vlow vss bank xbankb.xip2 bbb2 b2 vbias vdd bank xbankb.xu2a.xsw bx0 b2 by0 vss )
+set devices = ( $devices bank xbankb.xin3 bbb3 b3 vlow vss bank xbankb.xip3 bbb3 b3 vbias vdd bank xbankb.xu3_0.xsw bx0 b3 by0 vss )
+set devices = ( $devices bank xbankb.xin4 bbb4 b4 vlow vss bank xbankb.xip4 bbb4 b4 vbias vdd bank xbankb.xu4_0.xsw bx0 b4 by0 vss )
 set blocks = ( pair polsw bias bank )
 
 save vdd xdut.ap xdut.an xdut.bp xdut.bn even_on odd_on b0 b1 b2 b3 b4
@@ -73,7 +73,7 @@ else
   set s = "_"
 end
 set c = xdut.xcore
-save {$c}.xpol{$s}even_off {$c}.xpol{$s}odd_off {$c}.vbias {$c}.xbias{$s}foot
+save {$c}.xpol{$s}even_off {$c}.xpol{$s}odd_off {$c}.vbias {$c}.vlow {$c}.xbias{$s}foot
 save {$c}.xbanka{$s}bb0 {$c}.xbanka{$s}bb1 {$c}.xbanka{$s}bb2 {$c}.xbanka{$s}bb3 {$c}.xbanka{$s}bb4
 save {$c}.xbankb{$s}bb0 {$c}.xbankb{$s}bb1 {$c}.xbankb{$s}bb2 {$c}.xbankb{$s}bb3 {$c}.xbankb{$s}bb4
 save {$c}.xbanka{$s}xu0{$s}x {$c}.xbanka{$s}xu0{$s}y {$c}.xbankb{$s}xu0{$s}x {$c}.xbankb{$s}xu0{$s}y
@@ -128,6 +128,7 @@ foreach band 0 1
     let even_off = v({$c}.xpol{$s}even_off)
     let odd_off = v({$c}.xpol{$s}odd_off)
     let vbias = v({$c}.vbias)
+    let vlow = v({$c}.vlow)
     let foot = v({$c}.xbias{$s}foot)
     foreach bit $bits
       let abb{$bit} = v({$c}.xbanka{$s}bb{$bit})

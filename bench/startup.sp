@@ -27,7 +27,10 @@ xloadn lo_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 rpre pre pre_in 1k
 cpre pre_in 0 5f
 
-* the only kick: seeded gaussian noise currents across each tank, independent. unit
+* the kick: seeded gaussian noise currents across each tank, independent. the en edge
+* also starts the tank through the circuit's asymmetries (without the kick the low band
+* still reaches 90% in about 6 ns at ss, -40 c, 1.62 v), so growth from noise alone is not
+* what this bench times. unit
 * samples held 100 ps (breakpoints every 100 ps; 10 ps samples cost twice the cpu) scale
 * by the gain that the .noise run sets: sigma = i_n / sqrt(2 ts) / sinc(pi f0 ts), i_n the
 * differential noise current density that .noise refers to the tank at the enabled

@@ -8,8 +8,10 @@ Floorplan, mirror-symmetric about x = 0: core A (gm_a, bank_a) on the left,
 core B its mirror image on the right; the polarity switches, mode capacitors and plate bias on the axis. The tank
 trunks ap, an (bp, bn) are wide met5 lines from the pins on the outer edge,
 where the coil lands, to the axis. Control and supply buses run on met3 along
-the bottom. Sizes follow the schematic (spice/vinmode_*.sp); the ones that
-centre the tuning range are the named constants below.
+the bottom; under them the inverters, and at the bottom edge, far from the
+trunks, the row of decoupling MIMs for the gate lines and vlow. Sizes follow
+the schematic (spice/vinmode_*.sp); the ones that centre the tuning range are
+the named constants below.
 """
 import os
 import klayout.db as db
@@ -24,9 +26,11 @@ GM_W, GM_L, GM_NF = 180.0, 0.15, 36    # vinmode_gm xm1, xm2 (each; drawn as two
 TG_W, TG_NF = 40.0, 10    # vinmode_polsw xne*, xno* (l 0.15), xpe*, xpo* (l 0.35)
 TGN_L, TGP_L = 0.15, 0.35
 MODE_MIM_W = 6.3          # vinmode_polsw xcx*: w = l
-PB_MIM_W = 10.0           # vinmode_platebias xcd
+PB_MIM_W = 10.0           # vinmode_platebias xcd, xcl
+DEC_MIM_W = 20.0          # vinmode_polsw xdeon, xdeoff, xdoon, xdooff
 INV_N_W, INV_P_W = 0.5, 1.0    # vinmode_bank xin*, xip*
-CINV_N_W, CINV_P_W = 1.0, 2.0  # vinmode_polsw xie, xpe, xio, xpo
+CINV_N_W, CINV_N_NF = 8.0, 2   # vinmode_polsw xie, xio
+CINV_P_W, CINV_P_NF = 16.0, 4  # vinmode_polsw xpe, xpo
 FOOT_W = 1.0              # vinmode_platebias xfe, xfo
 TRUNK_W = 4.0             # met5 tank trunk width
 
@@ -218,6 +222,9 @@ UW = RESX + RB_L + 2.08 + 0.8                      # bb lines start here
 COLW = UW + 4 * 0.6 + 1.4                          # column width with bb lines and right vss line
 
 
+UNIT_NODES = {}
+
+
 def unit(name, dummy=False, bitline=0):
     """One bank unit: switch between x (middle strip) and y (outer strips), resistors
     x-bb and y-bb, tank MIMs whose met3 plates are x and y. A dummy ties all to vss."""
@@ -240,6 +247,7 @@ def unit(name, dummy=False, bitline=0):
     rect(c, "m1", xs2 - 0.3, ys[2] - 0.13, xs2 + 0.4, ys[2] + 0.13)
     rect(c, "m1", xs2 + 0.1, ys[2] - 0.13, xs2 + 0.4, ry[0][3])
     rect(c, "m1", xs2 + 0.1, ry[0][1], ry[0][0] + 0.3, ry[0][3])
+    UNIT_NODES.update(x=(xs2 + 0.55, ys[1]), y=(xs2 + 0.55, ry[0][1] / 2 + ry[0][3] / 2))   # on their met1
     # MIMs; met3 tabs to the right of each capm carry via2 down to x (xcp) and y (xcn)
     cy = ym - UNIT_MIM_W / 2
     mim(c, CPX, cy, UNIT_MIM_W, lay4=dummy)
@@ -510,8 +518,9 @@ for k in range(5):
     yc = YB0 - 7.2 - (4 - k) * 0.8
     BUS["bb%d" % k] = (yc - 0.2, yc + 0.2)
 BUS["vbias"] = (YB0 - 11.6, YB0 - 11.0)
-BUS["vdd"] = (YB0 - 13.0, YB0 - 12.0)
-YBUSBOT = YB0 - 13.0
+BUS["vlow"] = (YB0 - 12.4, YB0 - 11.9)
+BUS["vdd"] = (YB0 - 13.8, YB0 - 12.7)
+YBUSBOT = YB0 - 13.8
 
 # axis supplies: met3 rails over the taps, met2 verticals outside the bars down to the bus
 XSV = {"vss": XSUP, "vdd": XSUP + 0.9}
@@ -529,6 +538,9 @@ for net in ("vss", "vdd"):
         vias(top, x1, BUS[net][0], x2, BUS[net][1], "m2", "m3")
 
 
+XCOL = [-XC - 2 * COLW - 1.5, -XC - COLW]        # core A's bank columns
+
+
 # ---- one half: bank columns and gm pair; s = +1 draws core A (x < 0), -1 core B ----
 def half(s, p, n):
     def R(lay, x1, y1, x2, y2):
@@ -544,7 +556,7 @@ def half(s, p, n):
         else:
             place(top, cell, -x, y, rot=2, mirror=not ymirror)
 
-    xcol = [-XC - 2 * COLW - 1.5, -XC - COLW]
+    xcol = XCOL
     for ci, xc in enumerate(xcol):
         P([col0, col1][ci], xc, YB0)
         # trunks onto the column's met4 lines
@@ -597,7 +609,7 @@ def half(s, p, n):
         xi = -XC - 13.0 - k * 2.6
         P(inv_b, xi, YBUSBOT - 3.0)
         for name, dx, bus_ in (("in", INV_PIN["in"], "b%d" % k), ("out", INV_PIN["out"], "bb%d" % k),
-                               ("src", INV_PIN["src"], "vbias")):
+                               ("src", INV_PIN["src"], "vbias"), ("nsrc", INV_PIN["nsrc"], "vlow")):
             R("m2", xi + dx, YBUSBOT - 3.0 + INV_PIN[name + "_y"], xi + dx + 0.3, BUS[bus_][1])
             V(xi + dx, BUS[bus_][0], xi + dx + 0.3, BUS[bus_][1], "m2", "m3")
     # inverter row supplies: ntap row up into vdd, ptap row down to the bottom vss rail
@@ -612,8 +624,9 @@ def half(s, p, n):
     return xe
 
 
-# ---- inverter cell: PMOS over NMOS, gates joined by poly, ntap above (vdd), ptap below (vss) ----
-def inv_cell(name, wn, wp, src_to_rail):
+# ---- bank inverter: PMOS over NMOS, gates joined by poly, ntap above (vdd), ptap below (vss);
+# the PMOS source on met2 (vbias), the NMOS source by a met1 jog under it to a met2 riser (vlow) ----
+def inv_cell(name, wn, wp):
     c = ly.create_cell(name)
     pc, _ = mos(name + "_p", wp, 0.15, 1, "p", bars={"g": "bot"})
     nc, _ = mos(name + "_n", wn, 0.15, 1, "n", bars={"g": "top"})
@@ -627,25 +640,56 @@ def inv_cell(name, wn, wp, src_to_rail):
     for yy in (0.3, yn + wn / 2 - 0.075):                         # output: both drains on met2
         arr(c, "via1", 0.55, yy, 0.7, yy + 0.15, 0.15, 0.17)
     rect(c, "m2", 0.49, yn + wn / 2 - 0.16, 0.79, max(0.6, wp))
-    rect(c, "m1", 0.015, yn - 1.0, 0.275, yn + wn)                # NMOS source down to the ptap
+    rect(c, "m1", 0.015, yn - 0.8, 0.275, yn + wn)                # NMOS source: jog to the riser
+    rect(c, "m1", -1.45, yn - 0.8, 0.275, yn - 0.4)
+    arr(c, "via1", -1.375, yn - 0.675, -1.225, yn - 0.525, 0.15, 0.17)
+    rect(c, "m2", -1.45, yn - 0.8, -1.15, yn - 0.4)
     tap(c, -0.9, yn - 1.3, 1.7, yn - 1.0)
     tap(c, -0.9, wp + 0.45, 1.7, wp + 0.75, "n")
     rect(c, "nwell", -1.1, -0.9, 1.9, wp + 0.95)
-    if src_to_rail:                                               # PMOS source to the ntap (vdd)
-        rect(c, "m1", 0.015, 0.0, 0.275, wp + 0.45)
-        pins = {"src_y": 0.0}
-    else:                                                         # PMOS source up on met2 (vbias)
-        arr(c, "via1", 0.07, wp / 2 - 0.075, 0.22, wp / 2 + 0.075, 0.15, 0.17)
-        rect(c, "m2", 0.0, wp / 2 - 0.16, 0.3, wp / 2 + 0.16)
-        pins = {"src_y": wp / 2 - 0.16}
-    pins.update({"in": -0.8, "in_y": -0.6, "out": 0.49, "out_y": yn + wn / 2 - 0.16, "src": 0.0,
-                 "vss_y": yn - 1.3, "vdd_y": wp + 0.45})
-    return c, pins
+    arr(c, "via1", 0.07, wp / 2 - 0.075, 0.22, wp / 2 + 0.075, 0.15, 0.17)
+    rect(c, "m2", 0.0, wp / 2 - 0.16, 0.3, wp / 2 + 0.16)
+    return c, {"in": -0.8, "in_y": -0.6, "out": 0.49, "out_y": yn + wn / 2 - 0.16, "src": 0.0,
+               "src_y": wp / 2 - 0.16, "nsrc": -1.45, "nsrc_y": yn - 0.8, "vss_y": yn - 1.3,
+               "vdd_y": wp + 0.45}
+
+
+def comp_inv_cell():
+    """Complement inverter: PMOS (xpe, xpo) over NMOS (xie, xio), fingers vertical; the gate bars
+    face each other, joined on met1, which carries the input out to the left. Drains joined on met2
+    (output); PMOS sources up to the ntap, NMOS sources down to the ptap. The taps run on to the
+    right, where the caller straps them to vdd and vss at x = rail."""
+    c = ly.create_cell("comp_inv")
+    wp, wn = CINV_P_W / CINV_P_NF, CINV_N_W / CINV_N_NF
+    pc, pi = mos("comp_inv_p", wp, 0.15, CINV_P_NF, "p", bars={"g": "bot"})
+    nc, ni = mos("comp_inv_n", wn, 0.15, CINV_N_NF, "n", bars={"g": "top"})
+    yn = -1.7 - wn
+    place(c, pc, 0, 0)
+    place(c, nc, 0, yn)
+    rect(c, "m1", 0.31, yn + wn + 0.27, ni["xd"] - 0.31, -0.27)  # the two gate buses
+    for k, x in enumerate(pi["sd"]):
+        if k % 2 == 0:                                            # sources up to the ntap
+            rect(c, "m1", x - 0.13, wp, x + 0.13, wp + 0.45)
+        else:                                                     # drains: via1 near the top
+            arr(c, "via1", x - 0.075, wp - 1.1, x + 0.075, wp - 0.3, 0.15, 0.17)
+    rect(c, "m2", pi["sd"][1] - 0.15, wp - 1.25, pi["sd"][-2] + 0.15, wp - 0.15)
+    for k, x in enumerate(ni["sd"]):
+        if k % 2 == 0:                                            # sources down to the ptap
+            rect(c, "m1", x - 0.13, yn - 1.0, x + 0.13, yn)
+        else:                                                     # drain up to the PMOS drains on met2
+            arr(c, "via1", x - 0.075, yn + 0.3, x + 0.075, yn + wn - 0.3, 0.15, 0.17)
+            rect(c, "m2", x - 0.15, yn + 0.15, x + 0.15, wp - 0.25)
+    xr = pi["xd"] + 0.7
+    tap(c, -0.3, yn - 1.3, xr + 0.4, yn - 1.0)
+    tap(c, -0.3, wp + 0.45, xr + 0.4, wp + 0.75, "n")
+    rect(c, "nwell", -0.5, -0.9, xr + 0.6, wp + 0.95)
+    return c, {"in_y": (-0.56, -0.27), "out_x": pi["sd"][1] - 0.15, "out_y": (wp - 1.25, wp - 0.15),
+               "rail": xr, "vss_y": yn - 1.3, "vdd_y": wp + 0.45}
 
 
 VSSB = (YBUSBOT - 8.6, YBUSBOT - 7.6)             # bottom vss rail under the inverter rows
-inv_b, INV_PIN = inv_cell("bank_inv", INV_N_W, INV_P_W, False)
-inv_c, CINV_PIN = inv_cell("comp_inv", CINV_N_W, CINV_P_W, True)
+inv_b, INV_PIN = inv_cell("bank_inv", INV_N_W, INV_P_W)
+inv_c, CINV_PIN = comp_inv_cell()
 
 XE_A = half(1, "ap", "an")
 half(-1, "bp", "bn")
@@ -662,29 +706,59 @@ for name, (y1, y2) in BUS.items():
 print("core width %.1f um" % (-2 * XE_A))
 rect(top, "m3", XE_A, VSSB[0], -XE_A, VSSB[1])
 
-# ---- axis: complement inverters and footers under the bus, plate-bias divider and its MIM ----
-YCI = YBUSBOT - 3.0
+# probe labels (met1 text, no pin) on the switch nodes x, y of one unit of every bit in core A's
+# bank, named as the flattened schematic names them; a bench probes them
+for b, u in ((0, "xu0"), (1, "xu1a"), (2, "xu2a"), (3, "xu3_0"), (4, "xu4_0")):
+    ci = 0 if b == 4 else 1
+    k = 1 + COLS[ci].index(b)                      # slot above the column's bottom dummy
+    for node, (ux, uy) in UNIT_NODES.items():
+        xy = db.Trans(g(XCOL[ci] + ux), g(YB0 + k * UH + uy))
+        top.shapes(L["m1t"]).insert(db.Text("xbanka_%s_%s" % (u, node), xy))
+
+# ---- axis, under the bus: complement inverters (their PMOS reach up under the bus lines) and
+# footers; under the bottom vss rail a row of MIMs on one met3 plate joined to the rail, far from
+# the trunks: xdeoff, xdeon, xcl (vlow), xdoon, xdooff. met4 straps from stacks on the control lines
+# reach the top plates: the on lines' low and short, the off lines' high and long, so none cross.
+YCI = YBUSBOT - 3.0                               # bank inverter rows and footers
+YCC, XCC = YBUSBOT, -3.8                          # even complement inverter's origin (odd: mirror)
+YDT = VSSB[0] - 0.4                               # the MIM row's top edge (capm)
+XDEC = (PB_MIM_W / 2 + 1.5, PB_MIM_W / 2 + 3.0 + DEC_MIM_W)   # inner edges: on, off MIMs
+YSTK = {"on": (YCI - 2.4, YCI - 1.6), "off": (YCI + 1.0, YCI + 1.8)}
 for gate, sgn in (("even", 1), ("odd", -1)):
-    xi = -XON + 1.5
+    m = lambda x: sgn * x
     won, woff = ctl[gate + "_on"], ctl[gate + "_off"]
     if sgn == 1:
-        place(top, inv_c, xi, YCI)
+        place(top, inv_c, XCC, YCC)
     else:
-        place(top, inv_c, -xi, YCI, rot=2, mirror=True)
-    m = lambda x: sgn * x
-    # input: the cell's m1 pad out to the on line
-    rect(top, "m1", min(m(xi - 0.75), won), YCI - 0.56, max(m(xi - 0.75), won + 0.3), YCI - 0.27)
-    # output: met2 jumper from the drain line to the off line
-    yj = YCI + 1.2
-    o1, o2 = sorted((m(xi + 0.49), m(xi + 0.79)))
-    rect(top, "m2", min(o1, woff), yj, max(o2, woff + 0.3), yj + 0.3)
-    vias(top, woff, yj, woff + 0.3, yj + 0.3, "m1", "m2")
-    # supplies
-    xa1, xa2 = sorted((m(xi + 0.9), m(xi + 1.5)))
-    rect(top, "m1", xa1, YCI + CINV_PIN["vdd_y"], xa2, BUS["vdd"][1])
+        place(top, inv_c, -XCC, YCC, rot=2, mirror=True)
+    # input: the gate buses' met1 out to the on line; output: met2 from the drains to the off line
+    y1, y2 = CINV_PIN["in_y"]
+    rect(top, "m1", min(m(XCC + 0.31), won), YCC + y1, max(m(XCC + 0.31), won + 0.3), YCC + y2)
+    y1, y2 = CINV_PIN["out_y"]
+    xo = m(XCC + CINV_PIN["out_x"] + 0.3)
+    rect(top, "m2", min(xo, woff), YCC + y1, max(xo, woff + 0.3), YCC + y2)
+    vias(top, woff, YCC + y1, woff + 0.3, YCC + y2, "m1", "m2")
+    # supplies: straps from the taps to the vdd bus and the bottom vss rail
+    xa1, xa2 = sorted((m(XCC + CINV_PIN["rail"] - 0.2), m(XCC + CINV_PIN["rail"] + 0.2)))
+    rect(top, "m1", xa1, BUS["vdd"][0], xa2, YCC + CINV_PIN["vdd_y"] + 0.3)
     vias(top, xa1, BUS["vdd"][0], xa2, BUS["vdd"][1], "m1", "m3")
-    rect(top, "m1", xa1, VSSB[0], xa2, YCI + CINV_PIN["vss_y"] + 0.3)
+    rect(top, "m1", xa1, VSSB[0], xa2, YCC + CINV_PIN["vss_y"] + 0.3)
     vias(top, xa1, VSSB[0], xa2, VSSB[1], "m1", "m3")
+    # decoupling MIMs and their straps
+    for kind, xl, xin_ in (("on", won, XDEC[0]), ("off", woff, XDEC[1])):
+        mim(top, min(m(-xin_), m(-xin_ - DEC_MIM_W)), YDT - DEC_MIM_W, DEC_MIM_W)
+        xs = m(-xin_ - DEC_MIM_W / 2)
+        y1, y2 = YSTK[kind]
+        vias(top, xl, y1, xl + 0.3, y2, "m1", "m4")
+        rect(top, "m4", min(xl, xs - 0.6), y1, max(xl + 0.3, xs + 0.6), y2)
+        rect(top, "m4", xs - 0.6, YDT - 1.0, xs + 0.6, y2)
+# the two n-wells joined across the axis (1.27 um apart at least), the MIMs' plates into the rail
+rect(top, "nwell", XCC + CINV_PIN["rail"], YCC - 0.9, -XCC - CINV_PIN["rail"], YCC + CINV_PIN["vdd_y"] + 0.5)
+rect(top, "m3", -XDEC[1] - DEC_MIM_W - 0.14, YDT - DEC_MIM_W - 0.14, XDEC[1] + DEC_MIM_W + 0.14, VSSB[1])
+# xcl: 10 x 10 on the axis, its met4 strap up to the vlow bus
+mim(top, -PB_MIM_W / 2, YDT - PB_MIM_W, PB_MIM_W)
+rect(top, "m4", -0.5, YDT - 1.0, 0.5, BUS["vlow"][1])
+vias(top, -0.5, BUS["vlow"][0], 0.5, BUS["vlow"][1], "m3", "m4")
 
 # plate-bias divider, vertical in the free lanes of the axis block (poly, li and met1 are unused
 # there): xrt1..xrt4 on the left from vdd down to vbias, xrb1..xrb5 on the right from vbias to foot
@@ -708,6 +782,9 @@ rect(top, "m1", h[0], h[1] + 0.4, XFT + 0.15, h[1] + 1.0)
 for h, net in ((left[0][0], "vdd"), (right[0][0], "vbias")):     # xrt1 to vdd, xrb1 to vbias
     rect(top, "m1", h[0], BUS[net][0], h[2], h[3])
     vias(top, h[0] - 0.05, BUS[net][0], h[2] + 0.05, BUS[net][1], "m1", "m3")
+XVL = (right[3][0][0] + right[4][0][2]) / 2       # vlow: the xrb4-xrb5 join down to its bus line
+rect(top, "m1", XVL - 0.15, BUS["vlow"][0], XVL + 0.15, right[3][0][1] + 0.5)
+vias(top, XVL - 0.15, BUS["vlow"][0], XVL + 0.15, BUS["vlow"][1], "m1", "m3")
 
 # xcd: 10 x 10 MIM on the axis above the mode capacitors; bottom plate (vss) by a met3 tab to the
 # vss verticals, top plate (vbias) by a met4 tab and a stack down to the vbias line
@@ -742,9 +819,9 @@ rect(top, "m1", XFT - 0.15, YFL, XFT + 0.15, right[4][1][3])
 vias(top, XFT - 0.15, YFL, XFT + 0.15, YFL + 0.3, "m1", "m2")
 
 # control lines (met1): from the axis block's top down to pins at the bottom edge
-YBOT = VSSB[0] - 0.6
+YBOT = YDT - DEC_MIM_W - 0.8
 for name, x in ctl.items():
-    ybot = YBOT if name.endswith("_on") else YCI + 1.0
+    ybot = YBOT if name.endswith("_on") else YSTK["off"][0]
     rect(top, "m1", x, ybot, x + 0.3, AXIS_TOP - 0.5)
     if name.endswith("_on"):
         label(top, "m1", x + 0.15, ybot + 0.3, name, x, ybot, x + 0.3, ybot + 0.6)
