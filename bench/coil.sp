@@ -83,8 +83,8 @@ let l_ratio = l_even/l_odd
 let c_mode_ff = 1e15*c_odd
 let c_even_ff = 1e15*c_even
 * netlist formulas with the coil's defaults
-let l1 = 3.767e-9
-let l2 = 1.285e-9
+let l1 = 3.548e-9
+let l2 = 1.317e-9
 let k = 0.3
 let k2 = 0.3
 let f_odd_nh = 1e9*2*l1*(1 - k)

@@ -19,13 +19,13 @@ import klayout.db as db
 os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))   # the project's root
 
 # ---- sizes named after the schematic's devices (um) ----
-UNIT_MIM_W = 3.7          # vinmode_bank_unit xcp, xcn: w = l
+UNIT_MIM_W = 3.82         # vinmode_bank_unit xcp, xcn: w = l
 SW_W, SW_NF = 8.0, 2      # vinmode_bank_unit xsw
 RB_W, RB_L = 0.35, 45.0   # bank unit xrx, xry and platebias xr*: res_high_po
 GM_W, GM_L, GM_NF = 180.0, 0.15, 36    # vinmode_gm xm1, xm2 (each; drawn as two rows of 18 + 18)
 TG_W, TG_NF = 40.0, 10    # vinmode_polsw xne*, xno* (l 0.15), xpe*, xpo* (l 0.35)
 TGN_L, TGP_L = 0.15, 0.35
-MODE_MIM_W = 6.3          # vinmode_polsw xcx*: w = l
+MODE_MIM_W = 7.0          # vinmode_polsw xcx*: w = l
 PB_MIM_W = 10.0           # vinmode_platebias xcd, xcl
 DEC_MIM_W = 20.0          # vinmode_polsw xdeon, xdeoff, xdoon, xdooff
 INV_N_W, INV_P_W = 0.5, 1.0    # vinmode_bank xin*, xip*

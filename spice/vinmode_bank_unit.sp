@@ -1,7 +1,7 @@
 .subckt vinmode_bank_unit p n b bb vss
-* tank plates, 3.7 um square: the step that spans both bands over the corners with codes 1 to 30
-xcp p x sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xcn n y sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+* tank plates, 3.82 um square: the step that spans both bands over the corners with codes 1 to 30
+xcp p x sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
+xcn n y sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82
 
 * switch: 2 fingers of 4 um, about 90 ohm on, for q above 40 at 2.5 ghz with small junctions
 xsw x b y vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16

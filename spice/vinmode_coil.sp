@@ -4,7 +4,7 @@
 * w0 = 2*pi*2.07 ghz). k couples each l1 with its vertical partner of the same
 * core, subtracting; k2 couples each l1 with its own half of l2, adding.
 * l_odd = 2*l1*(1-k), l_even = 2*l1*(1-k) + 2*l2 + 8*k2*sqrt(l1*l2/2)
-.subckt vinmode_coil ap an bp bn ct l1=3.767n l2=1.285n k=0.3 k2=0.3
+.subckt vinmode_coil ap an bp bn ct l1=3.548n l2=1.317n k=0.3 k2=0.3
 .param w0 = {2*3.14159265*2.07e9}
 .param rs1 = {w0*l1/20} rp1 = {20*w0*l1}
 .param rs2 = {w0*l2/40} rp2 = {10*w0*l2}

@@ -24,9 +24,9 @@ xpo2 an odd_off bp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6
 
 * mode capacitors, loaded only in antiphase: narrow the high band's relative range.
 * each is two halves facing opposite ways, so every tank node carries one bottom plate
-xcxp1 ap bp sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xcxp2 bp ap sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xcxn1 an bn sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xcxn2 bn an sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xcxp1 ap bp sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcxp2 bp ap sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcxn1 an bn sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcxn2 bn an sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
 
 .ends
