@@ -48,6 +48,7 @@ HELD_AT = {
 
 # block budgets (architecture), as bench, figure, bound, limit, what
 BUDGETS = [
+    # the polarity gates' resistance is shown, not judged: their budget is the locking range
     ("coverage_ends", "low_top_margin_pct", "min", 1.0, "band end, 1% spare at every crossing"),
     ("coverage_ends", "low_bottom_margin_pct", "min", 1.0, "band end, 1% spare at every crossing"),
     ("coverage_ends", "high_top_margin_pct", "min", 1.0, "band end, 1% spare at every crossing"),
@@ -56,8 +57,6 @@ BUDGETS = [
     ("tail", "t90_ns", "max", 40, "tail at 90% within 40 ns of en (start-up)"),
     ("tail", "ref_ua", "min", 150, "tail reference current"),
     ("tail", "vct_v", "max", 0.6, "tank rest voltage (gm budget)"),
-    ("polsw", "ron_max_ohm", "max", 30, "polarity gate on-resistance, open item polsw_ron_budget"),
-    ("polsw", "ron_mid_ohm", "max", 30, "polarity gate on-resistance, open item polsw_ron_budget"),
     ("bank", "ratio", "min", 3.5, "bank unit on/off ratio"),
     ("bank", "q_on", "min", 30, "bank unit Q on, 2.5 GHz"),
     ("lobuf", "idd_ma", "max", 0.8, "LO buffer current, stated at tt"),

@@ -56,6 +56,12 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The code reads 0 before the first clock in co-simulation.** Verilator applies an asynchronous reset only on an edge, and en starts low at time 0, so b reads 0 instead of 16 until the first gated refclk edge after en (at most 31 ns). The pairs and done are right throughout. The synthesised logic resets to 16.
 
+**The crossings missed coverage where resistors and capacitors move apart.** Centred with 1.3% to spare at ss_cold and ff_hot, the extracted core read the low band's code 1 at 1.8978 GHz at fast, 85 C, 1.98 V with resistors low and capacitors high (limit 1.90), and its code 30 at 1.70086 GHz at slow, -40 C, 1.62 V with resistors high and capacitors low (limit 1.70). These two cases sit 1.5% below ff_hot's top and 1.4% above ss_cold's bottom, because the tail current follows the resistors. The range was widened (3.82 um unit plates, 7.0 um mode capacitor halves) and the coil centred again (L1 3.548 nH, L2 1.317 nH); every crossing now brackets both bands, with 0.08 to 0.24% to spare where the spread is largest, and the largest in-band step at ff_hot reads 20.7 and 20.6 MHz. Three centrings were run (1.3%, 1.5% and 1.6% at the CI corners' band ends); 1% to spare at those crossings would need about 1% more range at each end, and the step grows about 5% for each 1% of range, past 21 MHz.
+
+**The range narrowed with the decoupled gate lines and vlow.** After the on units' plates moved to 0.11 vdd (which reverse-biases their junctions) and the layout gained the gate lines' decoupling, and with the count over later cycles, the low band's relative range between ff_hot's top and ss_cold's bottom read 1.1385 against 1.1485 before, so ff_hot's top kept only 0.35% to spare. The causes were not separated. The unit's plates grew from 3.7 to 3.82 um.
+
+**The layout first drew its complement inverters' n-wells 0.58 um apart across the axis** (minimum 1.27 um), one n-well now spans both; new met1 and met2 pads under the vias gave 0.075 um of enclosure where Magic asks 0.085 um in one direction, and a 0.38 x 0.6 um met3 pad fell under the 0.24 um2 minimum area. A `signoff extract` that fails its match deletes the previous extraction, so a stale layout leaves no netlist behind.
+
 ## Bench traps
 
 **Figures named with the bench's prefix were ignored.** signoff adds the bench name, so decks print bare names (`t90_ns = ...`). ngspice's `print` and `meas` also print `name = value` lines, which are read as figures of no row.
@@ -73,3 +79,33 @@ Each entry is a design failure met while building the circuit: what failed, its 
 ## Switch network
 
 **The polarity gates miss their on-resistance budget.** The .dc bench gives 555 Ohm worst (at 0.89 V) and 125 Ohm at 0.75 V at ss_cold, against 30 Ohm: the 40 um lvt PMOS at L = 0.35 um is weak where the NMOS's drive fades. No mode current flows through a closed pair, and start-up locked in the commanded polarity within 0.1 degree in all 30 mismatch runs (10 seeds at each corner), so the gates stay as they are in this cut; the budget is listed as open.
+
+## Drawn core and the corners that bound the tank
+
+**The off units' plates left the devices' voltage range.** Biased at vdd through the bias resistors, an off unit's switch nodes followed the tank through their plates from 1.23 to 2.40 V at tt, and to 2.72 V at fast, 85 C, 1.98 V, beyond the 1.95 V to which the kit models its 1.8 V devices. The bit inverters' pull-ups now run from vbias, 0.56 vdd from a divider (vinmode_platebias) that draws about 4 uA only while a pair is closed, so the off plates swing from about 0.5 to 1.6 V (devices bench).
+
+**Coverage missed at the extremes that bound the tank.** With ss_cold taking resistors and capacitors low and ff_hot taking them high, the low band's code 30 read 1.730 GHz at ss_cold (limit 1.70) and the high band's 2.367 GHz (limit 2.36) on the schematic. The relative range did not span the 9 to 13% that a fixed code moves between the two. The range was widened (less fixed capacitance, smaller mode capacitors) and the coil scaled to centre it.
+
+**Widening the range made the top step too large.** With 1% to spare at both ends, the largest in-band step at ff_hot read 21.8 MHz in the low band, against the 21 MHz that the residual allows. The spread at code 30 (13.3% between ss_cold and ff_hot) sets the range at one corner. Three changes were tried on the schematic with the band ends alone: MIM in place of the gate capacitors on vdd widened the spread (14.1% at code 30), since all the tank then follows the MIM corner; an ideal constant reference narrowed it by 0.3%; a tail mirror of 0.6 of its width narrowed it to 11.1%, because a smaller swing moves the pairs' and switches' capacitance less with supply and temperature. The tail mirror is now 290 um (3.5 mA at tt) and the unit's plates 3.7 um; the largest step then read 19.9 and 19.7 MHz at ff_hot. The estimate of phase noise moved from -113.1 to -113.6 dBc/Hz at tt, low band.
+
+**Scaling the coil moved the range.** Raising the inductance by 12% to centre the bands lowered the frequencies by 6.2% rather than 5.6%, and narrowed the relative range by 0.5%: the larger tank resistance raised the swing, and the swing lowers the frequency. Centring takes two passes, the second with an exponent of about -0.55 for f against L.
+
+**The drawn core's wiring took 13% off every frequency.** Extracted, each tank node carries about 240 fF of wiring (91 fF to vss, 30 fF to the other node of its core, 28 and 15 fF to the other core's nodes, 48 fF to the units' switch nodes), and the fixed capacitors' drawn diffusion four times the schematic's junction area. The low band's code 1 fell from 1.98 to 1.72 GHz at tt, and the relative range was too narrow. The wiring now serves as the fixed capacitance: the gate capacitors on vdd are gone, the mode capacitors were cut to 6.3 um halves, and the coil scaled (L1 3.767 nH, L2 1.285 nH) before the final centring below. The pushing bench then read -182 and -100 MHz/V at tt (low and high band) on the final design, against -209 and -98 on the first cut.
+
+**Extracted, the core took 2.6 times the CPU of its schematic.** Magic extracts each gate finger as a transistor, so the two pairs' 144 fingers and the switches' 80 became as many BSIM4 instances (394 in all). tools/merge_fingers.py merges fingers with the same nets, model and length into one instance with the widths and junctions summed (101 instances), which the sign-off command accepts as the project's extraction once it matches the schematic. A band-end coverage run then took 36 s against 82 s unmerged and 32 s on the schematic; the band ends moved under 0.1%.
+
+**The coverage count began before the envelope settled.** The .ic near full amplitude puts 0.6 V across the coil's dc path, and the count over cycles 4 to 14 read up to 10 MHz below the settled frequency at one code. The count now spans cycles 10 to 20 of a 15 ns run.
+
+**The polarity gates kicked their gate lines past the rails.** The transmission gates' channel charge moves with the tank's second harmonic. The 1 and 2 um complement inverters let even_off dip to -0.22 V at tt, so the complement PMOS saw 2.02 V from source to drain (2.21 V at ff_hot). The complements are now 8 and 16 um, each gate line carries a 20 um MIM to vss, and the on units' plates rest at vlow (0.11 vdd, decoupled) instead of 0 V. The worst pair then reads 1.86 V at tt and 1.67 V at ss_cold, on the schematic. At ff_hot it reads 2.06 V: a bit line 75 mV above vdd against the body of the switch it drives. Three attempts were recorded at ff_hot, on schematic copies with the devices bench: the stronger complements with 20 um MIMs on the four polarity gate lines (2.057 V); 14 um MIMs on every bit and inverted bit line as well (2.058 V); the on plates at vlow on top of the first (2.019 V). On the extracted core the design reads 1.84, 1.65 and 2.03 V at tt, ss_cold and ff_hot. At ff_hot the supply is 1.98 V, the row's own limit, so a gate line held at a rail next to a body at the other rail sits at the limit already, and any ripple past the rail fails the row. Meeting it needs every gate line re-driven inside the core from rails inside the supply, with the NMOS bodies in isolated wells; the row stays open (signoff/pending).
+
+**Magic's extraction needs the dummies off the tank lines.** The spare slot of each bank column was first drawn as a dummy inside the tank's met4 line, so its vss-tied top plate joined the tank to vss. The tank lines now span only the real units. Other faults of the first drawing, each found by DRC or LVS and mended: the footers' vss strap crossed both gate buses; via4 landed on the MIM's via3 arrays; cut arrays ran to the edges of their pads; two offset riser grids left slivers; one row of 72 pair fingers put n-diffusion over 15 um from a p-tap once the mode capacitors grew (the pair is now two rows with taps at both ends).
+
+**The frequency follows the tail current more than it did.** At the crossings where resistors and capacitors move apart, the tail current moves against the capacitors: fast, 85 C, 1.98 V with resistors low and capacitors high gives 4.72 mA against ff_hot's 3.92 mA, and the low band's top 26 MHz lower. The sensitivity is now -30 to -45 MHz/mA in the low band, where the first cut had -11: with no gate capacitors on vdd, the pairs' own capacitance is a larger share of the tank.
+
+## Bench traps
+
+**ngspice read a file name as a vector.** `$&r.txt` is taken as a vector named r.txt, and `$band_` as a variable band_; `{$var}` delimits the name. `{$x}` inside an `if` expression is not substituted either, so the value is copied to a vector first.
+
+**A swapped-corner deck ran without the kit's compatibility mode.** The crossings script gave ngspice its start-up file by a relative path while ngspice ran in the run folder, and the polarity gates' resistance moved from 554.7 to 530.9 Ohm. It passes an absolute path now, and a run whose log lacks the compatibility line counts as failed.
+
+**Inner nets of the drawn core have flat names.** The sign-off command maps a schematic path such as xdut.xcore.xpol.even_off onto the extraction only where the extracted cell is instanced in the deck itself. The core sits inside vinmode, so the devices bench probes the extraction's own names (xdut.xcore.xpol_even_off) and takes the schematic's with `--at core_schematic=1`.

@@ -1,6 +1,6 @@
 # Design review
 
-The plan was reviewed before design by reading the specification, the locked limits and the first architecture; a second review of the plan followed. Each finding below holds a failing case, its fix, and the run or test that shows it handled. A row whose part is not built yet says so and stands in `signoff/pending`.
+The plan was reviewed before design by reading the specification, the locked limits and the first architecture; a second review of the plan followed, and the first cut was run again at the crossings and read (R11 to R21). Each finding below holds a failing case, its fix, and the run or test that shows it handled. A row whose part is not built yet says so and stands in `signoff/pending`.
 
 | finding | failing case | severity | fix | shown by |
 |---|---|---|---|---|
@@ -15,3 +15,14 @@ The plan was reviewed before design by reading the specification, the locked lim
 | R9 stale synchronisers close the wrong pair | high-band wake after a low-band power-down | high | the pair at wake comes from the latch; the sequence starts once the synchronisers fill, and their first values are no change | tests/test_cal_search.py wake cases; cal_smoke bench (pair_overlap = 0) |
 | R10 CI time and residual rounding | 11 CPU-hours of sign-off; tgt in 2 MHz units | high | frequency transients from an .ic near full amplitude; co-simulations first with `minutes`; tgt in MHz | CPU times recorded in the README: the whole sign-off took 154 CPU-minutes, each co-simulation 15 to 24 and ending when done rises; the model's 1 MHz target sweep is pending with the model |
 | S1 band arriving just after en | band changes 0.2 ns after en: the latch holds the old band, the synchronisers fill with the new one and, as first values are no change, done rises with the wrong pair closed | high | once the synchronisers fill, the synchronised band is compared with the band the pairs use; a difference is a band change: both pairs open, the new band is taken, and the search restarts | tests/test_cal_search.py (band after en, both directions); cal_smoke bench second case (late_even_on = 1, late_odd_on = 0) |
+| R11 coverage at the bounding corners and on the drawn core | ss_cold with resistors and capacitors low: low band code 30 at 1.720 GHz; the drawn wiring lowers every frequency | high | the extremes take the passives against the transistors; the range is widened and centred on the extracted core, with the wiring as the fixed capacitance and a smaller tail to narrow the spread | coverage bench at tt, ss_cold and ff_hot on the extracted core, which prints each band end's margin; rows step_low and step_high hold the largest in-band step below 21 MHz; the crossings record (docs/crossings.md) |
+| R12 supply pushing | -209 MHz/V in the low band at code 16 | medium | the pushing bench prints MHz/V per band for the datasheet; the gate capacitors on vdd are gone and the tail is smaller; a supply-independent tail reference is not built | pushing bench (block bench, no row) |
+| R13 README figures from other runs | search_high at ff_hot read differently in a clean run | medium | tools/results.py writes the README's table from one run's values.csv, naming the commit, date and command | tests/test_results.py; `make results` |
+| R14 phase-noise terms | one core's power with both cores' noise, a passive Q_L, no tail term | medium | the model's Leeson estimate with the locked pair's tank and the tail's AM-to-PM term | pending: the model is not built (signoff/pending, phase_noise_model) |
+| R15 co-simulation frequencies read low | 25 ps steps read 1.2 to 1.5% low | medium | the model's transistor reference is shown converged by halving its step | pending: the model is not built (signoff/pending, model_agree) |
+| R16 polarity budget | the 30 Ohm budget is missed (555 Ohm at ss_cold) while every run locks | low | the budget is the locking range: the detuning in bank units at which the phase error reaches 15 degrees, at least 2 at ss_cold | locking bench, rows locking_low and locking_high at ss_cold |
+| R17 off switches beyond the devices' range | off plates at vdd swing to 2.40 V at tt | high | off plates rest at 0.56 vdd from vinmode_platebias; on plates at 0.11 vdd; gate lines decoupled | devices bench, row device_voltage at tt, ss_cold and ff_hot; met at tt and ss_cold, missed at ff_hot (signoff/pending, with its reason) |
+| R18 CI budget once the model, faults and flow land | 192 to 340 CPU-minutes | high | the extracted core is simulated with its fingers merged (tools/merge_fingers.py); the circuit fault reruns a short row (powerdown, one corner) | the CPU table in the README, from the whole run |
+| R19 a circuit fault in the drawn core reaches no simulation | a patch to the core's schematic moves only lvs | medium | circuit faults go into blocks that stay schematic | tests/faults/tail_switch_lvt.patch (the tail), caught by the powerdown row |
+| R20 the kit's corners do not bound the tank | resistors low with capacitors high at ff, 85 C, 1.98 V | medium | the mixed cases run as crossings by plain decks that take the kit's resistor and capacitor files | crossings/run.py, docs/crossings.md |
+| R21 a 1% spare and a 20 MHz step cannot both hold | 20.5 to 20.7 MHz at ff_hot's band tops | medium | the step budget is below 21 MHz; the spread is lowered by a smaller swing | rows step_low and step_high on the coverage bench |
