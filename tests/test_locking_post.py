@@ -1,10 +1,10 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import post_script
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 SCRIPT = BENCH / "locking_post.py"
@@ -30,13 +30,7 @@ def record(path, phase_deg, **kwargs):
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in
-            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+    return post_script.run(SCRIPT, folder)
 
 
 # the phase error of one record
@@ -118,7 +112,7 @@ def test_known_ranges_in_both_bands(tmp_path):
     band(tmp_path, "high", -2.0, 180.0)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = post_script.figures(result.stdout)
     assert found == {"low_units": pytest.approx(15.0, rel=0.01), "high_units": pytest.approx(7.5, rel=0.01)}
 
 
@@ -126,7 +120,7 @@ def test_bands_are_not_swapped(tmp_path):
     # in phase at every detuning: no error in the low band, 180 in the high band from the first
     band(tmp_path, "low", 0.0, 0.0)
     band(tmp_path, "high", 0.0, 0.0)
-    found = figures(run(tmp_path).stdout)
+    found = post_script.figures(run(tmp_path).stdout)
     assert found == {"low_units": 16.0, "high_units": 0.0}
 
 
@@ -134,7 +128,7 @@ def test_units_sort_as_numbers(tmp_path):
     # 2, 8, 16: sorted as text, 16 would come before 2 and 8
     band(tmp_path, "low", 1.2, 0.0, units=(16, 2, 8))
     band(tmp_path, "high", 1.2, 180.0, units=(8, 16, 2))
-    found = figures(run(tmp_path).stdout)
+    found = post_script.figures(run(tmp_path).stdout)
     assert found["low_units"] == pytest.approx(12.5, rel=0.01)
     assert found["high_units"] == pytest.approx(12.5, rel=0.01)
 

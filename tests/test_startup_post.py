@@ -1,9 +1,8 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+
+import post_script
 
 SCRIPT = Path(__file__).resolve().parents[1] / "bench" / "startup_post.py"
 
@@ -21,12 +20,7 @@ def record(path, t0, tau, phase_deg, clamp=0.8, frequency=2.0e9, stop=60e-9):
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+    return post_script.run(SCRIPT, folder)
 
 
 def test_known_start_up_in_both_bands(tmp_path):
@@ -35,7 +29,7 @@ def test_known_start_up_in_both_bands(tmp_path):
     record(tmp_path / "startup_high.txt", 5e-9, 2e-9, 170.0)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
+    found = post_script.figures(result.stdout)
     assert abs(found["low_t90_ns"] - np.log(7.2e5)) < 0.3
     assert abs(found["high_t90_ns"] - 2 * np.log(7.2e5)) < 0.5
     assert abs(found["low_phase_err_deg"] - 3.0) < 0.2
@@ -46,7 +40,7 @@ def test_bands_are_not_swapped(tmp_path):
     # the same in-phase record passes as low (0 deg) and is 180 deg off as high
     record(tmp_path / "startup_low.txt", 5e-9, 1e-9, 0.0)
     record(tmp_path / "startup_high.txt", 5e-9, 1e-9, 0.0)
-    found = figures(run(tmp_path).stdout)
+    found = post_script.figures(run(tmp_path).stdout)
     assert found["low_phase_err_deg"] < 0.2
     assert found["high_phase_err_deg"] > 179.8
 
