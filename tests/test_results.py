@@ -71,3 +71,30 @@ def test_missing_file_and_wrong_columns_fail(tmp_path):
     path.write_text("a,b\n1,2\n")
     with pytest.raises(results.ResultsError, match="not a values.csv"):
         results.read_values(path)
+
+
+def test_a_bench_of_the_top_reads_extracted_core():
+    config = os.path.join(CASES, "results_drawn.toml")
+    assert results.drawn_users(config) == {"top": "vinmode_core"}
+    rows = results.spec_rows(config)
+    values = {("top_row", "tt"): [1.95], ("buffer_row", "tt"): [70.0]}
+    netlists = {"top_row": {"schematic"}, "buffer_row": {"schematic"}}
+    lines = results.table(rows, values, netlists, results.drawn_users(config)).splitlines()
+    assert lines[2].endswith("| extracted vinmode_core, rest schematic |")
+    assert lines[3].endswith("| schematic |")
+
+
+def test_missing_deck_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "vinmode_core"\nlayout = "x.gds"\n\n[[bench]]\nname = "a"\ndeck = "absent.sp"\n')
+    with pytest.raises(results.ResultsError, match="absent.sp"):
+        results.drawn_users(config)
+
+
+def test_a_figure_of_no_corner_is_named_with_its_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\narea,the bounding box of core,48441.6588,um2,layout\n")
+    values, netlists = results.read_values(path)
+    row = {"name": "area", "figure": "core.area_um2", "max": 100000, "unit": "um2"}
+    line = results.table([row], values, netlists).splitlines()[2]
+    assert line == "| area: area | at most 100000 um2 |  |  |  | layout, 48441.7 at the bounding box of core |"

@@ -4,10 +4,16 @@
 The figures are read from the run's spec/values.csv, the rows' limits from the
 configuration and its included limits, and the table is placed between the
 markers of the target file, with the commit, date and command of the run.
+
+values.csv says "schematic" for a row whose bench holds any block without a
+layout, so a bench that holds the drawn core beside the schematic blocks (the
+coil can't be drawn) is named here from its deck: one that instantiates a drawn
+cell, or the analog top around it, reads "extracted core".
 """
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -21,23 +27,71 @@ class ResultsError(ValueError):
     pass
 
 
-def spec_rows(config):
-    """The [[spec]] rows of a configuration and the files it includes, in order."""
+def load(config):
+    """A configuration and the files it includes, merged: their rows, benches and cells in order."""
     config = Path(config)
     try:
         data = tomllib.loads(config.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{config}: {error}") from None
-    rows = []
+    merged = {"spec": [], "bench": [], "cell": []}
     include = data.get("include")
     if include:
         for name in [include] if isinstance(include, str) else include:
-            rows += spec_rows(name)
-    for row in data.get("spec", []):
+            for key, items in load(name).items():
+                merged[key] += items
+    for key in merged:
+        merged[key] += data.get(key, [])
+    for row in merged["spec"]:
         if "name" not in row or "figure" not in row or not ("min" in row or "max" in row):
             raise ResultsError(f"{config}: a [[spec]] row without name, figure or limit")
-        rows.append(row)
-    return rows
+    return merged
+
+
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and the files it includes, in order."""
+    return load(config)["spec"]
+
+
+def deck_text(path):
+    """A deck with the bench files it includes, which hold the circuit of shared benches."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ResultsError(f"deck {path}: {error}") from None
+    for name in re.findall(r"(?im)^\.include\s+(bench/\S+)", text):
+        text += deck_text(name)
+    return text
+
+
+def instances(text):
+    """Subcircuit names of a netlist's X lines (an X line ends with its subcircuit's name)."""
+    return set(re.findall(r"(?im)^x\S*(?:\s+\S+)*?\s+([a-z_]\w*)\s*$", text))
+
+
+def holds(name, cell, seen=()):
+    """Whether subcircuit name is cell or holds it, through the schematics in spice/."""
+    if name == cell:
+        return True
+    path = Path("spice") / f"{name}.sp"
+    if name in seen or not path.is_file():
+        return False
+    return any(holds(inner, cell, seen + (name,)) for inner in instances(path.read_text()))
+
+
+def drawn_users(config):
+    """{bench: drawn cell} for each bench whose deck holds a drawn cell, directly or in the analog top."""
+    merged = load(config)
+    drawn = [cell["name"] for cell in merged["cell"] if cell.get("layout")]
+    users = {}
+    for bench in merged["bench"]:
+        if "deck" not in bench:
+            continue
+        names = instances(deck_text(bench["deck"]))
+        for cell in drawn:
+            if any(holds(name, cell) for name in names):
+                users[bench["name"]] = cell
+    return users
 
 
 def read_values(path):
@@ -58,7 +112,8 @@ def read_values(path):
                 raise ResultsError(f"{path}:{number}: value {record['value']!r} is not a number") from None
             if not math.isfinite(value):
                 raise ResultsError(f"{path}:{number}: value {record['value']!r} is not finite")
-            corner = record["where"].replace("/", " ").split()[0]
+            first = record["where"].replace("/", " ").split()[0] if record["where"].strip() else ""
+            corner = first if first in CORNERS else record["where"].strip()
             values.setdefault((record["row"], corner), []).append(value)
             netlists.setdefault(record["row"], set()).add(record["netlist"])
     return values, netlists
@@ -81,14 +136,23 @@ def limit_text(row):
     return text + " (stretch)" if row.get("stretch") else text
 
 
-def table(rows, values, netlists):
+def table(rows, values, netlists, users=None):
+    users = users or {}
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | from |", "|---" * (len(CORNERS) + 3) + "|"]
     for row in rows:
         cells = []
         for corner in CORNERS:
             found = values.get((row["name"], corner))
             cells.append(f"{worst(found, row):.4g}" if found else "")
-        source = ", ".join(sorted(netlists.get(row["name"], ()))) or "not run"
+        words = sorted(netlists.get(row["name"], ()))
+        drawn = users.get(row["figure"].split(".")[0])
+        if drawn and words == ["schematic"]:
+            words = [f"extracted {drawn}, rest schematic"]
+        # a figure of no corner, such as an area, is named with where it was taken
+        for (name, where), found in sorted(values.items()):
+            if name == row["name"] and where not in CORNERS:
+                words.append(f"{worst(found, row):.6g} at {where}")
+        source = ", ".join(words) or "not run"
         about = row.get("about", row["name"])
         lines.append(f"| {row['name']}: {about} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
@@ -115,7 +179,7 @@ def main(argv=None):
         blocks = []
         for config, path in arguments.run:
             values, netlists = read_values(path)
-            blocks.append(f"From `{config}`:\n\n" + table(spec_rows(config), values, netlists))
+            blocks.append(f"From `{config}`:\n\n" + table(spec_rows(config), values, netlists, drawn_users(config)))
         block = (f"Written by tools/results.py from one run: commit {arguments.commit}, {arguments.date}, "
                  f"`{arguments.command}`. Each figure is the worst over the samples at that corner; "
                  "an empty cell is a corner at which the row is not held.\n\n" + "\n\n".join(blocks))
