@@ -39,7 +39,7 @@ The core's layout (picture above, written by layout/core.py) holds both pairs as
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`make test`) and is written into this page by tools/results.py from that run's values.csv. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). "extracted" is the drawn core's extraction, with the rest of the analog top as schematic; "schematic" is a bench that does not hold the core. Rows still open are listed in `signoff/pending`.
+Every figure below comes from one whole sign-off run (`make test`) and is written into this page by tools/results.py from that run's values.csv. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). "extracted vinmode_core, rest schematic" marks a bench that simulates the drawn core's extraction inside the schematic rest of the analog top; tools/results.py reads that from the bench's deck, because values.csv says schematic for any bench that holds a block without a layout. "schematic" is a bench that does not hold the core, and "layout" the drawn core's own configuration. Rows still open are listed in `signoff/pending`.
 
 <!-- results: written by tools/results.py, do not edit by hand -->
 Written by tools/results.py from one run: commit e86c737, 2026-12-22 04:21 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
