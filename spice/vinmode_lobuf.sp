@@ -1,8 +1,9 @@
 .subckt vinmode_lobuf_inv a y vp vn
 * unit inverter: every gain stage is built from it, so trip points match
 * p three times n: equal large-signal pull-up and pull-down at ss_cold
-xn y a vn vn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp y a vp vp sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.85 um n: the six stages idle at their trip points, and this size holds the buffer to 0.8 ma at tt
+xn y a vn vn sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+xp y a vp vp sky130_fd_pr__pfet_01v8_lvt w=2.55 l=0.35 nf=1 ad=0.7395 as=0.7395 pd=5.68 ps=5.68
 .ends
 
 .subckt vinmode_lobuf_amp in out fb vp vn vss
@@ -21,9 +22,10 @@ xa1 in a1 f1 vdd vlo vss vinmode_lobuf_amp
 xa2 a1 a2 f2 vdd vlo vss vinmode_lobuf_amp
 xa3 a2 a3 f3 vdd vlo vss vinmode_lobuf_amp
 xi4 a3 a4 vdrv vss vinmode_lobuf_inv
-* driver: 30 fF rail to rail at 2.7 GHz at ss_cold; standard pmos for its drive per gate capacitance
-xdn out a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdp out a4 vdrv vdrv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* driver: 30 fF rail to rail at 2.7 GHz at ss_cold, no larger, as its gate load slows the pre-driver;
+* standard pmos for its drive per gate capacitance
+xdn out a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xdp out a4 vdrv vdrv sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * output low while disabled
 xdl out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * wire load estimate

@@ -46,6 +46,8 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The phase margin read 95 degrees instead of 69.** A sign error in the current-injection ratio of the Middlebrook combination. It was found by comparing with a loop opened through an ideal 1 GH inductor in a bench.
 
+**The LO buffer drew more than its budget.** It drew 0.89 mA at tt into the 30 fF LO load, against 0.8 mA. The six self-biased stages idle at their trip points, so their size sets most of the current, and the prescaler behind lobuf_b needs their gain at ss_cold. Unit inverters at 0.7 of their width gave 0.76 mA but only 89% swing and 2.7 GHz at the prescaler at ss_cold (budget 3.0); at 0.85, 0.83 mA and 2.9 GHz; a smaller driver alone (6 and 1.1 um), 0.85 mA and 3.3 GHz, since its gate no longer slows the pre-driver. Both together give 0.79 mA at tt and 3.1 GHz at ss_cold (lobuf and prescaler benches), with the buffer's phase margin at 69 degrees or more.
+
 ## Logic
 
 **The first logic was over its cell budget.** A plain counter, a 17-bit subtractor, an absolute-value unit and a 16-bit compare mapped to 566 cells. The count is now a signed accumulator in the pre domain that starts at minus the target, so its sign gives the comparison; 372 cells in Yosys and 433 in the stock flow's synthesis, still over the 400 of the budget.
