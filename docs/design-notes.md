@@ -58,7 +58,7 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The code reads 0 before the first clock in co-simulation.** Verilator applies an asynchronous reset only on an edge, and en starts low at time 0, so b reads 0 instead of 16 until the first gated refclk edge after en (at most 31 ns). The pairs and done are right throughout. The synthesised logic resets to 16.
 
-**The crossings missed coverage where resistors and capacitors move apart.** Centred with 1.3% to spare at ss_cold and ff_hot, the extracted core read the low band's code 1 at 1.8978 GHz at fast, 85 C, 1.98 V with resistors low and capacitors high (limit 1.90), and its code 30 at 1.70086 GHz at slow, -40 C, 1.62 V with resistors high and capacitors low (limit 1.70). These two cases sit 1.5% below ff_hot's top and 1.4% above ss_cold's bottom, because the tail current follows the resistors. The range was widened (3.82 um unit plates, 7.0 um mode capacitor halves) and the coil centred again (L1 3.548 nH, L2 1.317 nH); every crossing now brackets both bands, with 0.08 to 0.24% to spare where the spread is largest, and the largest in-band step at ff_hot reads 20.7 and 20.6 MHz. Three centrings were run (1.3%, 1.5% and 1.6% at the CI corners' band ends); 1% to spare at those crossings would need about 1% more range at each end, and the step grows about 5% for each 1% of range, past 21 MHz.
+**The crossings missed coverage where resistors and capacitors move apart.** Centred with 1.3% to spare at ss_cold and ff_hot, the extracted core read the low band's code 1 at 1.8978 GHz at fast, 85 C, 1.98 V with resistors low and capacitors high (limit 1.90), and its code 30 at 1.70086 GHz at slow, -40 C, 1.62 V with resistors high and capacitors low (limit 1.70). These two cases sit 1.5% below ff_hot's top and 1.4% above ss_cold's bottom, because the tail current follows the resistors. The range was widened (3.82 um unit plates, 7.0 um mode capacitor halves) and the coil centred again (L1 3.548 nH, L2 1.317 nH); every crossing now brackets both bands, with 0.07 to 0.27% to spare where the spread is largest, and the largest in-band step at ff_hot reads 20.7 and 20.6 MHz. Three centrings were run (1.3%, 1.5% and 1.6% at the CI corners' band ends); 1% to spare at those crossings would need about 1% more range at each end, and the step grows about 5% for each 1% of range, past 21 MHz.
 
 **The range narrowed with the decoupled gate lines and vlow.** After the on units' plates moved to 0.11 vdd (which reverse-biases their junctions) and the layout gained the gate lines' decoupling, and with the count over later cycles, the low band's relative range between ff_hot's top and ss_cold's bottom read 1.1385 against 1.1485 before, so ff_hot's top kept only 0.35% to spare. The causes were not separated. The unit's plates grew from 3.7 to 3.82 um.
 
