@@ -26,7 +26,7 @@ def test_worst_picks_by_the_limit_in_both_orders():
 
 
 def test_table_has_each_corner_worst_and_source():
-    rows = results.spec_rows(os.path.join(CASES, "results_config.toml"))
+    rows = results.load(os.path.join(CASES, "results_config.toml"))["spec"]
     assert [row["name"] for row in rows] == ["startup_low", "fmax", "gap"]
     values, netlists = results.read_values(os.path.join(CASES, "results_values.csv"))
     lines = results.table(rows, values, netlists).splitlines()
@@ -75,11 +75,11 @@ def test_missing_file_and_wrong_columns_fail(tmp_path):
 
 def test_a_bench_of_the_top_reads_extracted_core():
     config = os.path.join(CASES, "results_drawn.toml")
-    assert results.drawn_users(config) == {"top": "vinmode_core"}
-    rows = results.spec_rows(config)
+    assert results.drawn_users(results.load(config)) == {"top": "vinmode_core"}
+    rows = results.load(config)["spec"]
     values = {("top_row", "tt"): [1.95], ("buffer_row", "tt"): [70.0]}
     netlists = {"top_row": {"schematic"}, "buffer_row": {"schematic"}}
-    lines = results.table(rows, values, netlists, results.drawn_users(config)).splitlines()
+    lines = results.table(rows, values, netlists, results.drawn_users(results.load(config))).splitlines()
     assert lines[2].endswith("| extracted vinmode_core, rest schematic |")
     assert lines[3].endswith("| schematic |")
 
@@ -88,7 +88,7 @@ def test_missing_deck_fails(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[cell]]\nname = "vinmode_core"\nlayout = "x.gds"\n\n[[bench]]\nname = "a"\ndeck = "absent.sp"\n')
     with pytest.raises(results.ResultsError, match="absent.sp"):
-        results.drawn_users(config)
+        results.drawn_users(results.load(config))
 
 
 def test_a_figure_of_no_corner_is_named_with_its_place(tmp_path):

@@ -8,7 +8,7 @@ markers of the target file, with the commit, date and command of the run.
 values.csv says "schematic" for a row whose bench holds any block without a
 layout, so a bench that holds the drawn core beside the schematic blocks (the
 coil can't be drawn) is named here from its deck: one that instantiates a drawn
-cell, or the analog top around it, reads "extracted core".
+cell, or the analog top around it, reads "extracted CELL, rest schematic".
 """
 import argparse
 import csv
@@ -48,11 +48,6 @@ def load(config):
     return merged
 
 
-def spec_rows(config):
-    """The [[spec]] rows of a configuration and the files it includes, in order."""
-    return load(config)["spec"]
-
-
 def deck_text(path):
     """A deck with the bench files it includes, which hold the circuit of shared benches."""
     try:
@@ -79,9 +74,11 @@ def holds(name, cell, seen=()):
     return any(holds(inner, cell, seen + (name,)) for inner in instances(path.read_text()))
 
 
-def drawn_users(config):
-    """{bench: drawn cell} for each bench whose deck holds a drawn cell, directly or in the analog top."""
-    merged = load(config)
+def drawn_users(merged):
+    """{bench: drawn cell} for each bench whose deck holds a drawn cell, directly or in the analog top.
+
+    merged is a configuration as load() returns it.
+    """
     drawn = [cell["name"] for cell in merged["cell"] if cell.get("layout")]
     users = {}
     for bench in merged["bench"]:
@@ -179,7 +176,8 @@ def main(argv=None):
         blocks = []
         for config, path in arguments.run:
             values, netlists = read_values(path)
-            blocks.append(f"From `{config}`:\n\n" + table(spec_rows(config), values, netlists, drawn_users(config)))
+            merged = load(config)
+            blocks.append(f"From `{config}`:\n\n" + table(merged["spec"], values, netlists, drawn_users(merged)))
         block = (f"Written by tools/results.py from one run: commit {arguments.commit}, {arguments.date}, "
                  f"`{arguments.command}`. Each figure is the worst over the samples at that corner; "
                  "an empty cell is a corner at which the row is not held.\n\n" + "\n\n".join(blocks))
