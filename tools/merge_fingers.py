@@ -51,7 +51,7 @@ def parse_mos(fields):
 
 def merge(lines):
     """The netlist lines with parallel fingers merged, and the counts before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         fields = line.split()
         mos = parse_mos(fields) if fields else None
@@ -62,7 +62,6 @@ def merge(lines):
         key = (model, sizes["l"], frozenset((drain, source)), gate, body)
         if key not in groups:
             groups[key] = {"name": name, "d": drain, "s": source, "sizes": {k: 0.0 for k in SUMMED}, "nf": 0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         if drain != group["d"]:
@@ -81,7 +80,7 @@ def merge(lines):
             text.append(f"{group['name']} {group['d']} {gate} {group['s']} {body} {model} l={length:g} nf={group['nf']} {sizes}")
         else:
             text.append(item)
-    return text, before, len(order)
+    return text, before, len(groups)
 
 
 def main(argv=None):
