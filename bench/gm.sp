@@ -1,7 +1,15 @@
 gm: the pairs' rest voltage and small-signal loop gain, code 16, each band
 * the loop gain is an estimate: the tank's loss is read from an .ac with en low, where
 * the pairs are off and the tank rests at 0 v, and taken as the loss at the running bias;
-* with en high the same .ac reads the tank's loss less the pairs' gm/2
+* with en high the same .ac reads the tank's loss less the pairs' gm/2.
+* The tank's differential capacitance a core comes from the susceptance at 0.95 and 1.05
+* of the band's centre with en high: B*w = w^2*C - 1/L, two points give C and L.
+* The pair's own differential capacitance needs its devices' operating point, which only
+* the schematic form names (xgma.xm1): with --schematic add --at core_schematic=1. It is
+* (cgg + cgso + capbd)/2 + 2*cgdo of one device: gate and drain junction to ground on
+* each node in series across the tank, and both devices' gate-drain overlap across it.
+.param core_schematic=0
+.csparam pair_probe = {core_schematic}
 .include spice/vinmode.sp
 
 vsupply vdd 0 {vdd}
@@ -36,6 +44,14 @@ set num_threads=1
 let vsup = @vsupply[dc]
 let rest = vector(2)
 let gain = vector(2)
+let ctank = vector(2)
+let cpair = vector(2)
+let ct = 0
+let cp = 0
+let bws = vector(2)
+let ws = vector(2)
+let side = 0
+let fs = 0
 let centre = vector(2)
 let centre[0] = 1.8e9
 let centre[1] = 2.44e9
@@ -59,6 +75,23 @@ while band < 2
   op
   let r = v(xdut.ap)
   let rest[band] = r
+  if pair_probe = 1
+    let cp = (@m.xdut.xcore.xgma.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xdut.xcore.xgma.xm1.msky130_fd_pr__nfet_01v8_lvt[cgso] + @m.xdut.xcore.xgma.xm1.msky130_fd_pr__nfet_01v8_lvt[capbd])/2 + 2*@m.xdut.xcore.xgma.xm1.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+    let cpair[band] = cp
+  end
+  destroy all
+  * the susceptance times w at 0.95 and 1.05 of the centre, en high
+  let side = 0
+  while side < 2
+    let fs = centre[band]*(0.95 + 0.1*side)
+    ac lin 1 $&fs $&fs
+    let bws[side] = imag(1 / (v(xdut.ap) - v(xdut.an)))*2*pi*fs
+    let ws[side] = 2*pi*fs
+    destroy all
+    let side = side + 1
+  end
+  let ct = (bws[1] - bws[0])/(ws[1]^2 - ws[0]^2)
+  let ctank[band] = ct
   destroy all
   let fc = centre[band]
   ac lin 1 $&fc $&fc
@@ -73,7 +106,11 @@ while band < 2
     quit 1
   end
   let gain[band] = 1 - g_on / g_off
-  echo "gm: band $&band: rest $&r V, tank $&g_off S, running $&g_on S"
+  echo "gm: band $&band: rest $&r V, tank $&g_off S, running $&g_on S, tank capacitance $&ct F"
+  if ct <= 0
+    echo "gm: band $&band: tank capacitance $&ct F from the susceptance fit"
+    quit 1
+  end
   let band = band + 1
 end
 let low_rest_v = rest[0]
@@ -84,5 +121,17 @@ echo "low_rest_v = $&low_rest_v"
 echo "high_rest_v = $&high_rest_v"
 echo "low_loop_gain = $&low_loop_gain"
 echo "high_loop_gain = $&high_loop_gain"
+let low_tank_pf = ctank[0]*1e12
+let high_tank_pf = ctank[1]*1e12
+echo "low_tank_pf = $&low_tank_pf"
+echo "high_tank_pf = $&high_tank_pf"
+if pair_probe = 1
+  let low_pair_share = cpair[0]/ctank[0]
+  let high_pair_share = cpair[1]/ctank[1]
+  let pair_pf = cpair[0]*1e12
+  echo "pair_pf = $&pair_pf"
+  echo "low_pair_share = $&low_pair_share"
+  echo "high_pair_share = $&high_pair_share"
+end
 .endc
 .end

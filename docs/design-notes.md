@@ -104,6 +104,8 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The frequency follows the tail current more than it did.** At the crossings where resistors and capacitors move apart, the tail current moves against the capacitors: fast, 85 C, 1.98 V with resistors low and capacitors high gives 4.72 mA against ff_hot's 3.92 mA, and the low band's top 26 MHz lower. The sensitivity is now -30 to -45 MHz/mA in the low band, where the first cut had -11: with no gate capacitors on vdd, the pairs' own capacitance is a larger share of the tank.
 
+**The pairs miss their rest-voltage and capacitance budget together.** The gm bench reads the tank's rest voltage at 0.70 V at ss_cold on the extracted core, against 0.6 V, and, on the schematic form, the pair's differential capacitance ((cgg + cgso + capbd)/2 + 2 cgdo of one device, 0.195 pF) at 39% and 29% of the tank in the low and high band, against 25%. The two pull against each other: three widths were run on schematic copies with the gm bench at ss_cold, 120 um a device (rest 0.717 V, share 30% and 21%), 270 um (0.682 V, 48% and 37%) and 360 um (0.671 V, 54% and 44%), against 0.699 V, 39% and 29% at 180 um. The rest falls only about 42 mV for each e-fold of width, because the pair already runs near the lvt threshold at -40 C, so 0.6 V would need about eleven times the width. The loop gain (8.1 and 5.1 at ss_cold against 3 and 2) and start-up hold at 180 um, which stays; the budget stays open (signoff/pending).
+
 ## Bench traps
 
 **ngspice read a file name as a vector.** `$&r.txt` is taken as a vector named r.txt, and `$band_` as a variable band_; `{$var}` delimits the name. `{$x}` inside an `if` expression is not substituted either, so the value is copied to a vector first.
