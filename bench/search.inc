@@ -126,6 +126,8 @@ let last = length(time) - 1
 let code = 16 * (v(b4)[last] gt half) + 8 * (v(b3)[last] gt half) + 4 * (v(b2)[last] gt half) + 2 * (v(b1)[last] gt half) + (v(b0)[last] gt half)
 let even_end = v(even_on)[last] gt half
 let odd_end = v(odd_on)[last] gt half
+* the wake sequence for the datasheet's plot (tools/datasheet.py): en, done and the code's pins
+wrdata search_wake.txt v(en) v(done) v(b4) v(b3) v(b2) v(b1) v(b0)
 destroy all
 
 * static sweep of the same netlist, code forced, by bisection on the falling f(code)
