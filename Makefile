@@ -2,10 +2,14 @@ CONFIGS := signoff/vinmode_core.toml signoff/vinmode.toml
 COSIM := build/cosim/vinmode_cal_cosim.so
 GDS := build/gds/vinmode_core.gds
 EXTRACTED := build/extracted/vinmode_core_merged.spice
+LOGIC := build/logic/vinmode_cal.spice
+LOGIC_SYNTH := build/logic/flow/results/sky130hd/vinmode_cal/base/1_2_yosys.v
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_PINS := refclk pre en band win 'tgt[11:0]' 'b[4:0]' even_on odd_on done
 
-.PHONY: all setup cosim layout wake test pytest signoff pending crossings results clean
+.PHONY: all setup cosim layout logic flow wake test pytest signoff pending crossings results clean
 
-all: cosim layout
+all: cosim layout logic
 
 setup:
 	tools/setup
@@ -25,6 +29,22 @@ $(EXTRACTED): $(GDS) tools/merge_fingers.py signoff/vinmode_core.toml $(wildcard
 	signoff extract signoff/vinmode_core.toml
 	python3 tools/merge_fingers.py build/extracted/vinmode_core.spice $@
 
+# the logic as kit cells for the powerdown bench: the stock flow's synthesis, in SPICE
+logic: $(LOGIC)
+
+$(LOGIC_SYNTH): rtl/vinmode_cal.sv flow/config.mk flow/vinmode_cal.sdc
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf build/logic/flow
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/logic/flow synth
+
+$(LOGIC): $(LOGIC_SYNTH) tools/netlist_spice.py
+	python3 tools/netlist_spice.py $(LOGIC_SYNTH) $@ --spice $(CELLS)/spice/sky130_fd_sc_hd.spice \
+	  --liberty $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --pins $(LOGIC_PINS)
+
+# the logic through the whole stock flow in build/flow, with its slack, area and power
+flow:
+	python3 flow/run.py
+
 # a whole wake and search at typical: found code, lo frequency, time to done
 wake: setup cosim layout
 	signoff sim signoff/vinmode.toml search_high --corner tt
@@ -32,7 +52,7 @@ wake: setup cosim layout
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup cosim layout
+signoff: setup cosim layout logic
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

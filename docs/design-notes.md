@@ -113,3 +113,27 @@ Each entry is a design failure met while building the circuit: what failed, its 
 **A swapped-corner deck ran without the kit's compatibility mode.** The crossings script gave ngspice its start-up file by a relative path while ngspice ran in the run folder, and the polarity gates' resistance moved from 554.7 to 530.9 Ohm. It passes an absolute path now, and a run whose log lacks the compatibility line counts as failed.
 
 **Inner nets of the drawn core have flat names.** The sign-off command maps a schematic path such as xdut.xcore.xpol.even_off onto the extraction only where the extracted cell is instanced in the deck itself. The core sits inside vinmode, so the devices bench probes the extraction's own names (xdut.xcore.xpol_even_off) and takes the schematic's with `--at core_schematic=1`.
+
+## Flow and power-down
+
+**The counter missed pre's period at the slow corner.** The stock flow's first run left -0.99 ns of setup slack on the pre-domain accumulator at the slow corner (ss, -40 C, 1.60 V, 200 MHz with the 5% derate). The flow's half-adder map had made its 8-bit increment a ripple of twelve ha cells, and abc had been given no clock period, because the flow reads the first `-period` of the SDC as text and found the variable's name. The configuration now gives abc pre's 5 ns and maps the adders through abc, which leaves 0.60 ns of setup slack at the slow corner for 23 more cells (446 after synthesis, against 423).
+
+**A clock tree ahead of the gate drew 30 uA in power-down.** The stock clock-tree step buffered refclk itself, with two clkbuf_16 between the pin and the latch-based gate, and these toggled with en low. The powerdown bench read 30.4 uA for the routed logic with refclk running and 0.09 uA with it stopped. The tree is now built only from the gate's output and from pre, so refclk reaches the latch and the AND gate unbuffered, and the routed logic draws 0.37 uA at ff_hot, the same as its synthesised netlist.
+
+**Dense rows made the router the flow's largest cost.** At 50% utilisation the detailed router began with about 240 met1 shorts and spacing errors and cleared them in five iterations (168 CPU-seconds with its pin access), which put the whole flow at 4.8 CPU-minutes against its 5. At 35% utilisation, with two sites of padding a cell in global placement and one in detailed placement, it begins with as many but clears them in four shorter iterations (89 CPU-seconds), and the whole flow bench takes 3.3 CPU-minutes.
+
+**The logic's cells made the powerdown bench 40 times slower.** The synthesised logic adds about 5000 transistors, each a subcircuit of the kit's model, and a 2.1 us transient with refclk running from the start took 221 CPU-seconds and 3.2 GB. The analog top still needs 2 us for its junctions to settle, so refclk now starts at 1.85 us, four cycles ahead of the last four over which the current is averaged, and the time step may grow to 50 ns while nothing switches. The run takes about 50 CPU-seconds. The kit's cell netlists carry no junction areas, so the logic's junction leakage is left out of its figure.
+
+## Logic bench
+
+**The first run read every output unknown.** The bench declared en as 0, so en never fell and the reset, which acts on en's falling edge in the RTL, never came: every register and output stayed unknown. In silicon en low holds the reset by its level; in simulation the edge-triggered form needs the edge. The bench's en now starts unknown and falls before the first scenario, as at power-up.
+
+**A free-running oscillator does not give the model's codes.** With pre's phase left free, each count of a search opens at its own phase, where the model's search holds one phase for every count. 20 of the 362 short-window grid searches (27 of all the short-window scenarios) then ended one code away from every code that the model gives over 64 phases, and none of the full-window ones. The bench's oscillator now sets pre's phase at each window's opening to the scenario's phase, and the found code must equal the model's at that phase; moving the model's phase by 0.02 against the bench's makes 21 of the 892 scenarios fail, and by 0.5, 437.
+
+**The reset test hung at time 0.** Its stand-in oscillator divided by a frequency not yet computed (0 at time 0) and toggled without delay until the run was killed. It now waits 1 ns while the frequency reads below 500 MHz, and every run of the bench has a time-out.
+
+**The reset test counted levels in the middle of a time step.** Sampled at each output change, the outputs move to code 16 and done 0 one at a time within the step where en falls, and a sample read done still high: four wrong levels where there were none. Levels are now sampled 1 ps after each change and each edge of refclk and en; unknowns are still counted at once.
+
+**A stop in Icarus passed as a run.** `$finish(1)` ends vvp with exit status 0 (its argument is the message level). The benches stop with `$fatal`, and bench/logic/run.py also fails on any ERROR or FATAL line in their output.
+
+**The logic stays over its cell budget.** The stock flow's synthesis (flow/config.mk, with its 5 ns ABC clock period) maps rtl/vinmode_cal.sv to 446 cells, 89 of them registers and latches and 26 buffers; Yosys alone (`synth`, `dfflibmap`, `abc` on the sky130hd tt library) to 374. Removing one function at a time, in Yosys, gives the shares: the nearer of the last two codes (the stored distance and its comparison) 57 cells, the detector of a win or tgt change (13-bit compare of the synchroniser stages) 30, the distance's conditional inversion 4, the full window 10. Attempts that keep the behaviour at the pins: the state in binary rather than one-hot (`fsm_encoding = "none"`), 371 in Yosys and 453 in the stock flow; the two synchroniser stages and the change flag without reset (their first values are ignored in the wake state either way), 372 and 465; the flow's area script of ABC (ABC_AREA = 1) on the same RTL, 509. The stock flow's count moves by ten or twenty cells with the structure that its speed script of ABC meets, more than these changes save. The comparison of the nearer code, written as one add or subtract of the two signed counts, needs the same 12 exclusive-ORs before its adder. The 400 of the budget would need about 50 fewer cells in the stock flow, more than any share but the nearer code's, so it stays open.
