@@ -7,17 +7,17 @@ xinverter_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2
 * supply switch
 * the lvt mirror alone would leak about 6 ua at ff_hot with its gate at vdd,
 * so a standard-vt switch at l = 0.5, under 1 na there, opens its source
-xswitch rail en_b vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638 ; about 0.1 v drop at 4 to 8 ma
+xswitch rail en_b vdd vdd sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90 ad=130.5 as=131.95 pd=926.1 ps=938.98 ; about 0.1 v drop at 5 to 9 ma
 
 * reference
-xresistor rail nbias vss sky130_fd_pr__res_high_po w=1.41 l=14.5 ; 220 ua at tt, 170 ua at ss_cold
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; long l for the 1:1 mirror
+xresistor rail nbias vss sky130_fd_pr__res_high_po w=5.64 l=14.5 ; 0.9 ma at tt: the chain's noise reaches ct times the mirror's ratio, so the ratio is 3.6
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=6.96 pd=41.16 ps=48.16 ; long l for the 1:1 mirror
 xnclamp nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror
-xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpdiode pbias pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 10 um fingers as the output
-xpmirror ct pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=290 l=0.5 nf=29 ad=42.05 as=43.5 pd=298.4 ps=313.6 ; 14.5x: a smaller swing moves the tank's capacitance less between corners
+xnmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=6.96 pd=41.16 ps=48.16
+xpdiode pbias pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61 ; 10 um fingers as the output
+xpmirror ct pbias rail vdd sky130_fd_pr__pfet_01v8_lvt w=290 l=0.5 nf=29 ad=42.05 as=43.5 pd=298.4 ps=313.6 ; 3.6x: a smaller swing moves the tank's capacitance less between corners
 
 * gate pre-bias
 * the mirror gate rests at vss while the switch is open, so its 1.3 pf

@@ -32,6 +32,8 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **A wider reference diode widened the corner spread.** A 40 um diode kept Vgs flat across corners, so the resistor's spread passed straight through (3.72 to 7.63 mA). The 10 um diode's Vgs rises with current and partly cancels it (3.86 to 7.47 mA).
 
+**The tail's noise failed the phase-noise rows.** Once the Leeson estimate held the tail's AM-to-PM term, the low band read -104.7 dBc/Hz at tt and -103.8 at ss_cold against -105: the tail's 151 to 178 pA/sqrt(Hz) at 1 MHz, times df/dI of -39 to -58 MHz/mA, outweighed the tank's own term (-113 to -117). Most of that noise was the reference chain's, multiplied by the mirror's ratio of 14.5. A gate filter was tried first, on a copy of the tail with the tail bench: with MOS gate capacitors, their gate current through 1 MOhm offset the mirror's gate by 15 mV; with MIM to the rail, the rail's rise coupled the gate up and the 220 uA diode took over 100 ns to pull it back; a PMOS bypass did not pass the 0.6 V gate at all; an NMOS bypass for 250 ns settled the gate within 2 mV, but the current still overshot for about 150 ns, and the start-up bench's envelope moved 13% in its window. The filter was dropped. The reference chain now runs at 0.9 mA into a mirror ratio of 3.6 (resistor, diodes and 1:1 mirror four times as wide), which halves the chain's share of the noise (75 pA/sqrt(Hz) at ss_cold), and the supply switch grew to 900 um so that the larger current drops no more across it. The tail current moved by +0.1%, +0.5% and +0.9% at ss_cold, tt and ff_hot (tail bench), and the estimate reads -109.4, -108.3 and -110.7 dBc/Hz in the low band at tt, ss_cold and ff_hot. The reference now draws about 3.3 mW against the 0.3 mW of its power budget.
+
 ## Buffer and prescaler
 
 **Two inverters could not make rail-to-rail edges from the smallest swing.** At ss_cold an lvt inverter gains only about 2.3 at 2.7 GHz into a copy of itself, because the lvt PMOS (L at least 0.35 um) carries most of the gate capacitance. The buffer uses three self-biased stages, a pre-driver and a driver.
