@@ -139,3 +139,17 @@ Each entry is a design failure met while building the circuit: what failed, its 
 **A stop in Icarus passed as a run.** `$finish(1)` ends vvp with exit status 0 (its argument is the message level). The benches stop with `$fatal`, and bench/logic/run.py also fails on any ERROR or FATAL line in their output.
 
 **The logic stays over its cell budget.** The stock flow's synthesis (flow/config.mk, with its 5 ns ABC clock period) maps rtl/vinmode_cal.sv to 446 cells, 89 of them registers and latches and 26 buffers; Yosys alone (`synth`, `dfflibmap`, `abc` on the sky130hd tt library) to 374. Removing one function at a time, in Yosys, gives the shares: the nearer of the last two codes (the stored distance and its comparison) 57 cells, the detector of a win or tgt change (13-bit compare of the synchroniser stages) 30, the distance's conditional inversion 4, the full window 10. Attempts that keep the behaviour at the pins: the state in binary rather than one-hot (`fsm_encoding = "none"`), 371 in Yosys and 453 in the stock flow; the two synchroniser stages and the change flag without reset (their first values are ignored in the wake state either way), 372 and 465; the flow's area script of ABC (ABC_AREA = 1) on the same RTL, 509. The stock flow's count moves by ten or twenty cells with the structure that its speed script of ABC meets, more than these changes save. The comparison of the nearer code, written as one add or subtract of the two signed counts, needs the same 12 exclusive-ORs before its adder. The 400 of the budget would need about 50 fewer cells in the stock flow, more than any share but the nearer code's, so it stays open.
+
+## Model
+
+**A transient started near full amplitude depended on the run before it.** The frequency benches start from `.ic` at 0.95 and 0.35 V on core a, which puts about 0.1 A through the coil's dc path in the operating point; its release swings the tank far past its settled amplitude. In one ngspice session the same code then read up to 0.2% apart according to the transient run before it, and a 1.25 ps run stalled at 63 ps with steps near 1e-16 s. The model's transients now start from the operating point with 0.3 pC into core a's tank (3 mA for 100 ps), each in a session of its own. The sessions share one netlist, so a sample's seed draws the same mismatch in each (two sessions of one sample gave equal .ac results).
+
+**The frequency settled only after about 20 cycles.** From the kick the frequency falls to its final value by a geometric series, about 0.37 a pair of cycles, so a count over early cycles reads high. Three two-cycle frequencies between the zero crossings 6 and 12, extrapolated by Aitken's formula, give 1739.09 MHz at tt, low band, code 16, the same as cycles 20 to 26 of a 16 ns run; each run now ends after 13.5 cycles. Halving the step from 2.5 to 1.25 ps moves the result by at most 0.01% (model_agree bench, three corners). The fit's own transients run at 5 ps, which moves code 16's agreement by about 0.04% and halves their CPU time.
+
+**One fitted capacitance left the codes' ends 0.5 to 1% off.** The .ac at rest reads each bit's step 5 to 8% larger than the transients do, because the swing moves the units', switches' and pairs' capacitance. A fixed part alone, fitted to codes 0 and 31, left +0.84 and -0.50% (low band) and +1.03 and -0.67% (high band) at those codes at tt. The fit now takes the fixed part and one factor on the .ac's steps (0.94 to 0.95 in the low band, 0.92 in the high band), which keeps the steps' ratios and so their mismatch. Code 16 then lies within 0.12, 0.08 and 0.14% of its converged transient at tt, ss_cold and ff_hot.
+
+**The full-window residual sits at its limit at ff_hot.** Over ten samples the model reads 11.57 to 11.97 MHz at ff_hot (9.68 to 10.65 at tt, 8.12 to 8.99 at ss_cold), against 12. The worst case is the low band's 1895 MHz target, between codes 2 and 3, which step 21.1 MHz there; the 2 MHz count of the full window then picks the farther code. Before the tail's reference chain was strengthened, one sample of ten read 12.22 MHz (high band, 2519 MHz). Counting both edges of pre, so that a count is 1 MHz, gives at most 11.11 MHz over the same ten tables (computed with the model's search, its unit changed). The logic is unchanged.
+
+**The first Leeson estimate took one core's power with both cores' noise.** It read 3 dB pessimistic (design review, R14). The estimate now takes P_s = vpk^2 / (2 R_p) of the combined tank, whose R_p and noise come from the same port.
+
+**Moderate coil and tail slips did not move the phase-noise estimate past its limit.** Each was planted on a copy and run at tt. A shunt resistor of 10·w0·L1 (section q 6.7, on the tail before its change) lowered the swing, and the tail's AM-to-PM term fell with it (the high band's df/dI from -27 to -5 MHz/mA), so both bands read better; a centre-trace series resistor ten times too large did the same in the low band (-48 to -19 MHz/mA). Tail slips that moved the current, the NMOS mirror, the NMOS diode or the PMOS diode left at its former size (1.0, 7.7 and 11.2 mA), read -106.99 dBc/Hz at worst. The planted coil fault is therefore a dropped digit in the L1 sections' shunt resistor (2·w0·L1, section q 1.8), which leaves the high band at 0.12 V peak and -97.6 to -98.6 dBc/Hz at the three corners (against -112.2 to -112.7 without it).
