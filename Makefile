@@ -7,7 +7,7 @@ LOGIC_SYNTH := build/logic/flow/results/sky130hd/vinmode_cal/base/1_2_yosys.v
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_PINS := refclk pre en band win 'tgt[11:0]' 'b[4:0]' even_on odd_on done
 
-.PHONY: all setup cosim layout logic flow wake test pytest signoff pending crossings results clean
+.PHONY: all setup cosim layout logic flow wake test pytest signoff pending crossings results datasheet clean
 
 all: cosim layout logic
 
@@ -73,6 +73,16 @@ results:
 	  --run signoff/vinmode.toml build/signoff/vinmode/spec/values.csv \
 	  --run signoff/vinmode_core.toml build/signoff/vinmode_core/spec/values.csv \
 	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!README.md' || echo ' with local changes')" \
+	  --date "$$(date -u -r build/signoff/vinmode/spec/values.csv '+%Y-%m-%d %H:%M UTC')" \
+	  --command "make test"
+
+# the datasheet's tables and plots from the last whole sign-off in the tree, with pushing from its own run
+datasheet:
+	signoff sim signoff/vinmode.toml pushing
+	python3 tools/datasheet.py --spec build/signoff/vinmode/spec --core-spec build/signoff/vinmode_core/spec \
+	  --pushing build/signoff/vinmode.sim.pushing/spec/pushing \
+	  --pushing-command "signoff sim signoff/vinmode.toml pushing" \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!docs/datasheet.md' ':!docs/datasheet' || echo ' with local changes')" \
 	  --date "$$(date -u -r build/signoff/vinmode/spec/values.csv '+%Y-%m-%d %H:%M UTC')" \
 	  --command "make test"
 

@@ -92,11 +92,11 @@ From `signoff/vinmode_core.toml`:
 | core_q_high: q of the core's tank capacitance at code 31, high band at 2.44 GHz, pairs at rest off | at least 30 | 73.88 | 85.32 | 70.01 | layout |
 <!-- results end -->
 
-The crossings that the kit's corners do not give (passives with the transistors, fast and slow at 85 C and 1.62 V, resistors and capacitors apart) run once outside CI with `make crossings`, whose generated record is [docs/crossings.md](docs/crossings.md); the first cut's, run before the core moved, is [docs/crossings_first_cut.md](docs/crossings_first_cut.md). Supply pushing per band comes from the pushing bench (`signoff sim signoff/vinmode.toml pushing --corner tt`) and goes into the datasheet; it holds no row. Not built yet, and so not measured: the model (residual after the full-window search, agreement with the transistors, its Leeson estimate), the logic's bench, reset test and flow, the logic's power and leakage, and the datasheet. They stand in `signoff/pending`.
+The crossings that the kit's corners do not give (passives with the transistors, fast and slow at 85 C and 1.62 V, resistors and capacitors apart) run once outside CI with `make crossings`, whose generated record is [docs/crossings.md](docs/crossings.md); the first cut's, run before the core moved, is [docs/crossings_first_cut.md](docs/crossings_first_cut.md). Supply pushing per band comes from the pushing bench (`signoff sim signoff/vinmode.toml pushing`) and goes into the datasheet; it holds no row. The residual, the model's agreement with the transistors and the phase-noise rows come from the model (`model/`), whose parameters each run takes from .ac runs and transients of the same netlist at the row's corner and sample. The full datasheet, with every row, pushing, the locking range, the logic's area and power and the main plots, is [docs/datasheet.md](docs/datasheet.md), written by tools/datasheet.py from the same run as the table above.
 
 ## Commands
 
-The project needs the chip machine's tools on PATH: ngspice 45 with Verilator (`ngspice vlnggen`) for the co-simulation, Icarus Verilog for the logic tests, Magic, Netgen and KLayout for the drawn core, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off command. `tools/setup` installs what is missing from the package registries and stops with a message for a tool that only the machine image provides.
+The project needs the chip machine's tools on PATH: ngspice 45 with Verilator (`ngspice vlnggen`) for the co-simulation, Icarus Verilog for the logic tests and the logic's bench, Yosys and OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME) for the logic's flow, Magic, Netgen and KLayout for the drawn core, Python 3 with NumPy, pytest, matplotlib and the klayout module, and `signoff`, the project's sign-off command, whose last line is its verdict: only SIGNOFF PASS is signed off. `tools/setup` installs what is missing from the package registries and stops with a message for a tool that only the machine image provides.
 
 A whole wake and search at typical, from power-down, with the logic co-simulated on the transistor circuit and the core drawn and extracted; it prints the found code, the LO frequency at that code and the time from en to done (12 to 16 CPU-minutes):
 
@@ -106,7 +106,7 @@ The tests: the pytest suite, then the whole sign-off of each configuration in `s
 
     make test
 
-`signoff` ends each run with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`; `make test` passes then, and fails on SIGNOFF FAIL. `make layout` draws the core (build/gds/vinmode_core.gds), extracts it and merges each transistor's fingers into one instance for the benches (tools/merge_fingers.py); `make crossings` runs the crossings; `make results` writes the results table above from the last sign-off in the tree.
+`signoff` ends each run with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`; `make test` passes then, and fails on SIGNOFF FAIL. `make layout` draws the core (build/gds/vinmode_core.gds), extracts it and merges each transistor's fingers into one instance for the benches (tools/merge_fingers.py); `make logic` synthesises the logic in the stock flow and writes it as kit cells in SPICE for the powerdown bench (tools/netlist_spice.py); `make flow` runs the logic through the whole stock flow; `make crossings` runs the crossings; `make results` writes the results table above from the last sign-off in the tree, and `make datasheet` the datasheet's tables and plots.
 
 ## CPU time of the benches
 
@@ -134,10 +134,14 @@ The whole `.ci/run` took 117 CPU-minutes (6981 s user, 31 s system) and 23.6 min
 ```
 spice/      one block a file                  bench/     ngspice decks, bench/measure.py and post scripts
 layout/     core.py, the drawn core           rtl/       vinmode_cal.sv, co-simulation wrapper, Makefile
+model/      the Python model and its three command benches (model, model_agree, phase_noise)
+bench/logic/  the logic's self-checking bench and reset test in Icarus, and the model's table at tt
+flow/       the logic through the stock OpenROAD flow: config.mk, SDC, run.py, report.tcl
 signoff/    vinmode.limits.toml and vinmode_core.limits.toml (copies of the locked limits),
             vinmode.toml, vinmode_core.toml, pending
 crossings/  the crossings' configuration and run script
-tests/      pytest: measurement code, the tools and the logic in Icarus; cases/, faults/
-docs/       review.md, design-notes.md, crossings.md (generated), vinmode_core.png (generated)
-tools/      setup, results.py, merge_fingers.py
+tests/      pytest: measurement code, the model, the tools and the logic in Icarus; cases/, faults/
+docs/       datasheet.md and its plots (generated), review.md, design-notes.md,
+            crossings.md (generated), vinmode_core.png (generated)
+tools/      setup, results.py, datasheet.py, merge_fingers.py, netlist_spice.py
 ```

@@ -1,25 +1,25 @@
 # Design review
 
-The plan was reviewed before design by reading the specification, the locked limits and the first architecture; a second review of the plan followed, and the first cut was run again at the crossings and read (R11 to R21). Each finding below holds a failing case, its fix, and the run or test that shows it handled. A row whose part is not built yet says so and stands in `signoff/pending`.
+The plan was reviewed before design by reading the specification, the locked limits and the first architecture; a second review of the plan followed, and the first cut was run again at the crossings and read (R11 to R21). Each finding below holds a failing case, its fix, and the run or test that shows it handled. A row still open stands in `signoff/pending` with its reason.
 
 | finding | failing case | severity | fix | shown by |
 |---|---|---|---|---|
 | R1 coverage at the corners | high band code 30 at ff_hot rises 3.7 to 5%, past 2.36 GHz | high | each band end gets its own MIM and junction spread; codes 1 and 30 placed at about 1.99/1.62 GHz and 2.63/2.25 GHz at tt; fixed tank capacitance is inverted lvt gate, which moves under 5% with corner | coverage bench at tt, ss_cold, ff_hot (schematic). The bank unit uses 4 x 4 um MIM plates, not 8 x 8 (see the design notes); the extracted-core coverage is pending with the core layout |
 | R2 coil mode inductances | low band off by up to 17% when sized from the paper's geometry | high | the coil netlist's own formulas, with signs of its K cards derived from its section orientation | coil bench: L and Q per mode against the formulas |
-| R3 power-down over 5 uA | flops clocked by refclk in power-down | high | refclk gated by raw en ahead of the synchroniser (`rtl/vinmode_cal.sv`) | tests/test_cal_search.py (reset and power-down cases); the powerdown bench runs the analog top alone: the logic as synthesised cells waits for the flow and is pending |
+| R3 power-down over 5 uA | flops clocked by refclk in power-down | high | refclk gated by raw en ahead of the synchroniser (`rtl/vinmode_cal.sv`) | tests/test_cal_search.py (reset and power-down cases); the powerdown bench at ff_hot holds the logic as its synthesised kit cells (make logic, tools/netlist_spice.py) with refclk running, row powerdown |
 | R4 start-up timing point | timing from osc_en and reading the LO pins hides 150 ns of growth | high | en drives tail, buffers and prescaler directly; pairs close from a latch transparent while en is low; t90 taken at the ap-an envelope from the en pin | startup bench; tests/test_cal_search.py (pair closes with en, before any refclk edge) |
 | R5 tail too slow at ss_cold | 3 pF mirror gate slewed by 50 uA | high | 170 uA or more of reference at ss_cold, gate held at vss while off so it need not slew, no filter | tail bench: t90 1.3 ns at ss_cold |
 | R6 en_buf undriven | pre stuck, done at code 0; or 0.8 mA in power-down | medium | en drives both buffers and the prescaler; pre and buffer outputs held low while en is low | lobuf and prescaler benches (off current, out low) |
 | R7 end codes | tgt below code 31 counts code 32, wrapping to 0 | high | no neighbour count at c = 31; absolute distances | tests/test_cal_search.py end-code cases, both bands, and that code 0 is never visited on the way to 31 |
 | R8 polarity gates off at ss_cold | NMOS overdrive 0.05 V at 0.85 V rest | high | lvt transmission gates; a wide pair for a low rest voltage; a .dc on-resistance bench | polsw bench at each corner |
 | R9 stale synchronisers close the wrong pair | high-band wake after a low-band power-down | high | the pair at wake comes from the latch; the sequence starts once the synchronisers fill, and their first values are no change | tests/test_cal_search.py wake cases; cal_smoke bench (pair_overlap = 0) |
-| R10 CI time and residual rounding | 11 CPU-hours of sign-off; tgt in 2 MHz units | high | frequency transients from an .ic near full amplitude; co-simulations first with `minutes`; tgt in MHz | CPU times recorded in the README: the whole sign-off took 154 CPU-minutes, each co-simulation 15 to 24 and ending when done rises; the model's 1 MHz target sweep is pending with the model |
+| R10 CI time and residual rounding | 11 CPU-hours of sign-off; tgt in 2 MHz units | high | frequency transients from an .ic near full amplitude; co-simulations first with `minutes`; tgt in MHz | CPU times recorded in the README from the whole run; the model bench sweeps every 1 MHz target of both bands with 64 counter phases (row residual, 3 corners x 10 samples) |
 | S1 band arriving just after en | band changes 0.2 ns after en: the latch holds the old band, the synchronisers fill with the new one and, as first values are no change, done rises with the wrong pair closed | high | once the synchronisers fill, the synchronised band is compared with the band the pairs use; a difference is a band change: both pairs open, the new band is taken, and the search restarts | tests/test_cal_search.py (band after en, both directions); cal_smoke bench second case (late_even_on = 1, late_odd_on = 0) |
 | R11 coverage at the bounding corners and on the drawn core | ss_cold with resistors and capacitors low: low band code 30 at 1.720 GHz; the drawn wiring lowers every frequency | high | the extremes take the passives against the transistors; the range is widened and centred on the extracted core, with the wiring as the fixed capacitance and a smaller tail to narrow the spread | coverage bench at tt, ss_cold and ff_hot on the extracted core, which prints each band end's margin; rows step_low and step_high hold the largest in-band step below 21 MHz; the crossings record (docs/crossings.md) |
 | R12 supply pushing | -209 MHz/V in the low band at code 16 | medium | the pushing bench prints MHz/V per band for the datasheet; the gate capacitors on vdd are gone and the tail is smaller; a supply-independent tail reference is not built | pushing bench (block bench, no row) |
 | R13 README figures from other runs | search_high at ff_hot read differently in a clean run | medium | tools/results.py writes the README's table from one run's values.csv, naming the commit, date and command | tests/test_results.py; `make results` |
-| R14 phase-noise terms | one core's power with both cores' noise, a passive Q_L, no tail term | medium | the model's Leeson estimate with the locked pair's tank and the tail's AM-to-PM term | pending: the model is not built (signoff/pending, phase_noise_model) |
-| R15 co-simulation frequencies read low | 25 ps steps read 1.2 to 1.5% low | medium | the model's transistor reference is shown converged by halving its step | pending: the model is not built (signoff/pending, model_agree) |
+| R14 phase-noise terms | one core's power with both cores' noise, a passive Q_L, no tail term | medium | the model's Leeson estimate with the locked pair's tank and the tail's AM-to-PM term | phase_noise command bench (model/noise_bench.py): both cores' tank and power, Q_L from the passive tank, the tail's .noise at 1 MHz and df/dI from transients at +-5% tail current, each term printed; rows pn_low and pn_high. The tail's reference chain was strengthened to meet them (design notes, Tail) |
+| R15 co-simulation frequencies read low | 25 ps steps read 1.2 to 1.5% low | medium | the model's transistor reference is shown converged by halving its step | model_agree command bench (model/agree_bench.py): the reference transient's frequency moves under 0.05% when its step is halved, or the bench fails; row model_agreement at each corner |
 | R16 polarity budget | the 30 Ohm budget is missed (555 Ohm at ss_cold) while every run locks | low | the budget is the locking range: the detuning in bank units at which the phase error reaches 15 degrees, at least 2 at ss_cold | locking bench, rows locking_low and locking_high at ss_cold |
 | R17 off switches beyond the devices' range | off plates at vdd swing to 2.40 V at tt | high | off plates rest at 0.56 vdd from vinmode_platebias; on plates at 0.11 vdd; gate lines decoupled | devices bench, row device_voltage at tt, ss_cold and ff_hot; met at tt and ss_cold, missed at ff_hot (signoff/pending, with its reason) |
 | R18 CI budget once the model, faults and flow land | 192 to 340 CPU-minutes | high | the extracted core is simulated with its fingers merged (tools/merge_fingers.py); the circuit fault reruns a short row (powerdown, one corner) | the CPU table in the README, from the whole run |
