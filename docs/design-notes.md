@@ -66,6 +66,8 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The layout first drew its complement inverters' n-wells 0.58 um apart across the axis** (minimum 1.27 um), one n-well now spans both; new met1 and met2 pads under the vias gave 0.075 um of enclosure where Magic asks 0.085 um in one direction, and a 0.38 x 0.6 um met3 pad fell under the 0.24 um2 minimum area. A `signoff extract` that fails its match deletes the previous extraction, so a stale layout leaves no netlist behind.
 
+**The crossings' script fell behind the benches.** A rerun of `make crossings` after the model and the logic's cells landed failed every phase_noise and powerdown run, because its snapshot holds neither the model's command benches nor build/logic, and its plain coverage_ends deck at fast, 85 C, 1.98 V with resistors low and capacitors high ran for 61 CPU-minutes without ending on the new tail. The record of the earlier run stays, and the rerun stands in signoff/pending.
+
 ## Bench traps
 
 **Figures named with the bench's prefix were ignored.** signoff adds the bench name, so decks print bare names (`t90_ns = ...`). ngspice's `print` and `meas` also print `name = value` lines, which are read as figures of no row.
