@@ -42,46 +42,46 @@ The core's layout (picture above, written by layout/core.py) holds both pairs as
 Every figure below comes from one whole sign-off run (`make test`) and is written into this page by tools/results.py from that run's values.csv. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). "extracted vinmode_core, rest schematic" marks a bench that simulates the drawn core's extraction inside the schematic rest of the analog top; tools/results.py reads that from the bench's deck, because values.csv says schematic for any bench that holds a block without a layout. "schematic" is a bench that does not hold the core, and "layout" the drawn core's own configuration. Rows still open are listed in `signoff/pending`.
 
 <!-- results: written by tools/results.py, do not edit by hand -->
-Written by tools/results.py from one run: commit bd25825, 2026-12-22 05:12 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
+Written by tools/results.py from one run: commit f52b3ac, 2026-12-22 10:09 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
 
 From `signoff/vinmode.toml`:
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| low_band_bottom: low band: the second-lowest code frequency, extracted core | at most 1.7 GHz | 1.577 | 1.676 | 1.494 | extracted vinmode_core, rest schematic |
-| low_band_top: low band: the second-highest code frequency, extracted core | at least 1.9 GHz | 1.989 | 2.074 | 1.931 | extracted vinmode_core, rest schematic |
-| high_band_bottom: high band: the second-lowest code frequency, extracted core | at most 2.36 GHz | 2.201 | 2.331 | 2.083 | extracted vinmode_core, rest schematic |
-| high_band_top: high band: the second-highest code frequency, extracted core | at least 2.52 GHz | 2.649 | 2.761 | 2.552 | extracted vinmode_core, rest schematic |
-| startup_low: low band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 3.882 | 3.642 | 3.678 | extracted vinmode_core, rest schematic |
-| startup_high: high band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.436 | 4.504 | 4.6 | extracted vinmode_core, rest schematic |
-| polarity_low: low band: core-to-core phase away from the commanded 0 degrees (in-phase) | at most 15 deg | 0.02667 | 0.04552 | 0.02379 | extracted vinmode_core, rest schematic |
-| polarity_high: high band: core-to-core phase away from the commanded 180 degrees (antiphase) | at most 15 deg | 0.08903 | 0.0945 | 0.02989 | extracted vinmode_core, rest schematic |
-| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 2 | 1 | extracted vinmode_core, rest schematic |
+| low_band_bottom: low band: the second-lowest code frequency, extracted core | at most 1.7 GHz | 1.576 | 1.675 | 1.493 | extracted vinmode_core, rest schematic |
+| low_band_top: low band: the second-highest code frequency, extracted core | at least 1.9 GHz | 1.988 | 2.073 | 1.929 | extracted vinmode_core, rest schematic |
+| high_band_bottom: high band: the second-lowest code frequency, extracted core | at most 2.36 GHz | 2.201 | 2.33 | 2.082 | extracted vinmode_core, rest schematic |
+| high_band_top: high band: the second-highest code frequency, extracted core | at least 2.52 GHz | 2.648 | 2.761 | 2.551 | extracted vinmode_core, rest schematic |
+| startup_low: low band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.003 | 4.154 | 4.288 | extracted vinmode_core, rest schematic |
+| startup_high: high band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.774 | 5.02 | 4.868 | extracted vinmode_core, rest schematic |
+| polarity_low: low band: core-to-core phase away from the commanded 0 degrees (in-phase) | at most 15 deg | 0.02896 | 0.04589 | 0.02344 | extracted vinmode_core, rest schematic |
+| polarity_high: high band: core-to-core phase away from the commanded 180 degrees (antiphase) | at most 15 deg | 0.07203 | 0.09829 | 0.0397 | extracted vinmode_core, rest schematic |
+| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 2 | 0 | extracted vinmode_core, rest schematic |
 | search_high: high band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 1 | 1 | extracted vinmode_core, rest schematic |
-| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz |  |  |  | not run |
-| model_agreement: model frequency at mid code against a transistor transient, worse band | at most 0.5 % |  |  |  | not run |
-| pn_low: low band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -112.8 | -110.1 | -114.4 | extracted vinmode_core, rest schematic |
-| pn_high: high band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -114.2 | -109.9 | -113.8 | extracted vinmode_core, rest schematic |
-| pn_low_stretch: stretch: low band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -112.8 | -110.1 | -114.4 | extracted vinmode_core, rest schematic |
-| pn_high_stretch: stretch: high band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -114.2 | -109.9 | -113.8 | extracted vinmode_core, rest schematic |
-| pn_band_gap: stretch: phase-noise difference between the bands | at most 3 dB (stretch) | 1.301 | 0.1952 | 0.5045 | extracted vinmode_core, rest schematic |
-| power: supply power while running, worse band, on transistors: the analog top, with the logic's own power from its flow stated beside | at most 20 mW | 9.968 |  |  | extracted vinmode_core, rest schematic |
-| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.1564 | extracted vinmode_core, rest schematic |
+| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz | 10.65 | 8.989 | 11.97 | schematic |
+| model_agreement: model frequency at mid code against a transistor transient, worse band | at most 0.5 % | 0.1202 | 0.0774 | 0.1427 | schematic |
+| pn_low: low band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -109.4 | -108.1 | -110.7 | schematic |
+| pn_high: high band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -112.3 | -112.2 | -112.7 | schematic |
+| pn_low_stretch: stretch: low band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -109.4 | -108.1 | -110.7 | schematic |
+| pn_high_stretch: stretch: high band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -112.3 | -112.2 | -112.7 | schematic |
+| pn_band_gap: stretch: phase-noise difference between the bands | at most 3 dB (stretch) | 2.858 | 4.102 | 1.916 | schematic |
+| power: supply power while running, worse band, on transistors: the analog top, with the logic's own power from its flow stated beside | at most 20 mW | 12.5 |  |  | extracted vinmode_core, rest schematic |
+| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.4984 | extracted vinmode_core, rest schematic |
 | prescaler_fmax: highest input frequency at which the prescaler, driven through its input buffer, divides by exactly 16 | at least 2.7 GHz | 3.5 | 3.1 | 3.5 | schematic |
 | buffer_stability: phase margin of the input buffer's bias feedback loop | at least 45 deg | 70.42 | 69.12 | 76.06 | schematic |
 | wake: en pin to done, short window, high band, whole circuit on transistors with the logic co-simulated, from power-down | at most 6 us | 4.763 |  |  | extracted vinmode_core, rest schematic |
-| logic_bench: failed checks of the self-checking bench around the model | at most 0 count |  |  |  | not run |
-| logic_reset: outputs unknown after reset, in Icarus | at most 0 count |  |  |  | not run |
-| flow_violations: router violations after the kit's stock OpenROAD flow | at most 0 count |  |  |  | not run |
-| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns |  |  |  | not run |
-| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns |  |  |  | not run |
+| logic_bench: failed checks of the self-checking bench around the model | at most 0 count | 0 |  |  | configured |
+| logic_reset: outputs unknown after reset, in Icarus | at most 0 count | 0 |  |  | configured |
+| flow_violations: router violations after the kit's stock OpenROAD flow | at most 0 count | 0 |  |  | configured |
+| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.5979 |  |  | configured |
+| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1077 |  |  | configured |
 | band_after_en: band arriving 0.2 ns after en: the wrong pair closed at the end (0 or 1, plus 1 if the right one is open) | at most 0 count | 0 |  |  | configured |
 | break_before_make: both pairs closed at once at any time of the run | at most 0 count | 0 |  |  | configured |
-| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.839 | 1.653 | 2.028 | extracted vinmode_core, rest schematic |
-| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.95 |  | extracted vinmode_core, rest schematic |
-| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.56 |  | extracted vinmode_core, rest schematic |
-| step_low: largest step between two codes that bracket an in-band target, low band: the residual is at most half a step plus the full window's 2 MHz count | at most 21 MHz | 17.64 | 14.31 | 20.78 | extracted vinmode_core, rest schematic |
-| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.55 | 14.87 | 20.65 | extracted vinmode_core, rest schematic |
+| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.84 | 1.653 | 2.029 | extracted vinmode_core, rest schematic |
+| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.93 |  | extracted vinmode_core, rest schematic |
+| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.57 |  | extracted vinmode_core, rest schematic |
+| step_low: largest step between two codes that bracket an in-band target, low band: the residual is at most half a step plus the full window's 2 MHz count | at most 21 MHz | 17.59 | 14.42 | 20.7 | extracted vinmode_core, rest schematic |
+| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.53 | 14.87 | 20.61 | extracted vinmode_core, rest schematic |
 
 From `signoff/vinmode_core.toml`:
 
@@ -127,7 +127,7 @@ Measured in one whole `.ci/run` on a clean clone of commit bd25825 on this machi
 | buffer | 3 corners | under 1 s | |
 | cal_smoke | tt | 2 s | |
 
-The whole `.ci/run` took 117 CPU-minutes (6981 s user, 31 s system) and 23.6 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite, the Verilator build, the layout, both configurations and their planted faults). The drawn core's configuration (DRC, LVS, extraction, core_q and the layout fault) took under a minute. On 2 cores this is about 60 minutes by arithmetic; that was not run.
+The whole `.ci/run` on a clean clone of f52b3ac took 126 CPU-minutes (7456 s user, 91 s system) and 22.0 minutes on 8 cores (`time` of `.ci/run`), with the model (30 runs), model_agree, phase_noise, the logic's bench, the flow and four planted faults; the table above lists the benches' per-run times from the earlier run of bd25825 and was not measured again. On 2 cores this is about 65 minutes by arithmetic; that was not run.
 
 ## Files
 

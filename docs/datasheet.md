@@ -29,4 +29,82 @@ A change of `win` or `tgt` while `en` is high restarts the search from code 16. 
 The tables and plots below are generated from one sign-off run. Figures marked extracted come from the drawn core's extraction simulated with the other blocks as schematics, and those from a command bench come from the model, the logic's bench or the flow, as the last column says.
 
 <!-- datasheet: written by tools/datasheet.py, do not edit by hand -->
+Written by tools/datasheet.py from one run: commit f52b3ac, 2026-12-22 10:09 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held. The column 'from' names what the figure was simulated on: the extracted core with the other blocks as schematics, the schematic, or a command bench (the model, the logic's bench, the flow).
+
+### Every row of the specification
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| low_band_bottom: low band: the second-lowest code frequency, extracted core | at most 1.7 GHz | 1.576 | 1.675 | 1.493 | extracted vinmode_core, rest schematic |
+| low_band_top: low band: the second-highest code frequency, extracted core | at least 1.9 GHz | 1.988 | 2.073 | 1.929 | extracted vinmode_core, rest schematic |
+| high_band_bottom: high band: the second-lowest code frequency, extracted core | at most 2.36 GHz | 2.201 | 2.33 | 2.082 | extracted vinmode_core, rest schematic |
+| high_band_top: high band: the second-highest code frequency, extracted core | at least 2.52 GHz | 2.648 | 2.761 | 2.551 | extracted vinmode_core, rest schematic |
+| startup_low: low band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.003 | 4.154 | 4.288 | extracted vinmode_core, rest schematic |
+| startup_high: high band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.774 | 5.02 | 4.868 | extracted vinmode_core, rest schematic |
+| polarity_low: low band: core-to-core phase away from the commanded 0 degrees (in-phase) | at most 15 deg | 0.02896 | 0.04589 | 0.02344 | extracted vinmode_core, rest schematic |
+| polarity_high: high band: core-to-core phase away from the commanded 180 degrees (antiphase) | at most 15 deg | 0.07203 | 0.09829 | 0.0397 | extracted vinmode_core, rest schematic |
+| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 2 | 0 | extracted vinmode_core, rest schematic |
+| search_high: high band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 1 | 1 | extracted vinmode_core, rest schematic |
+| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz | 10.65 | 8.989 | 11.97 | model, its parameters from the extracted core at that corner and sample |
+| model_agreement: model frequency at mid code against a transistor transient, worse band | at most 0.5 % | 0.1202 | 0.0774 | 0.1427 | model against a transient of the extracted core |
+| pn_low: low band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -109.4 | -108.1 | -110.7 | model (Leeson estimate) from .noise and transients of the extracted core |
+| pn_high: high band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -112.3 | -112.2 | -112.7 | model (Leeson estimate) from .noise and transients of the extracted core |
+| pn_low_stretch: stretch: low band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -109.4 | -108.1 | -110.7 | model (Leeson estimate) from .noise and transients of the extracted core |
+| pn_high_stretch: stretch: high band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -112.3 | -112.2 | -112.7 | model (Leeson estimate) from .noise and transients of the extracted core |
+| pn_band_gap: stretch: phase-noise difference between the bands | at most 3 dB (stretch) | 2.858 | 4.102 | 1.916 | model (Leeson estimate) from .noise and transients of the extracted core |
+| power: supply power while running, worse band, on transistors: the analog top, with the logic's own power from its flow stated beside | at most 20 mW | 12.5 |  |  | extracted vinmode_core, rest schematic |
+| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.4984 | extracted vinmode_core, rest schematic |
+| prescaler_fmax: highest input frequency at which the prescaler, driven through its input buffer, divides by exactly 16 | at least 2.7 GHz | 3.5 | 3.1 | 3.5 | schematic |
+| buffer_stability: phase margin of the input buffer's bias feedback loop | at least 45 deg | 70.42 | 69.12 | 76.06 | schematic |
+| wake: en pin to done, short window, high band, whole circuit on transistors with the logic co-simulated, from power-down | at most 6 us | 4.763 |  |  | extracted vinmode_core, rest schematic |
+| logic_bench: failed checks of the self-checking bench around the model | at most 0 count | 0 |  |  | RTL around the model's table |
+| logic_reset: outputs unknown after reset, in Icarus | at most 0 count | 0 |  |  | RTL around the model's table |
+| flow_violations: router violations after the kit's stock OpenROAD flow | at most 0 count | 0 |  |  | OpenROAD flow of the RTL |
+| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.5979 |  |  | OpenROAD flow of the RTL |
+| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1077 |  |  | OpenROAD flow of the RTL |
+| band_after_en: band arriving 0.2 ns after en: the wrong pair closed at the end (0 or 1, plus 1 if the right one is open) | at most 0 count | 0 |  |  | configured |
+| break_before_make: both pairs closed at once at any time of the run | at most 0 count | 0 |  |  | configured |
+| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.84 | 1.653 | 2.029 | extracted vinmode_core, rest schematic |
+| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.93 |  | extracted vinmode_core, rest schematic |
+| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.57 |  | extracted vinmode_core, rest schematic |
+| step_low: largest step between two codes that bracket an in-band target, low band: the residual is at most half a step plus the full window's 2 MHz count | at most 21 MHz | 17.59 | 14.42 | 20.7 | extracted vinmode_core, rest schematic |
+| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.53 | 14.87 | 20.61 | extracted vinmode_core, rest schematic |
+
+### The drawn core
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| core_area: area of the drawn core (pairs, polarity switches, both banks); the coil lies outside it | at most 100000 um2 |  |  |  | layout, 48441.7 at the bounding box of vinmode_core |
+| core_q_low: q of the core's tank capacitance at code 31, low band at 1.8 GHz, pairs at rest off | at least 30 | 79.64 | 92.57 | 74.12 | layout |
+| core_q_high: q of the core's tank capacitance at code 31, high band at 2.44 GHz, pairs at rest off | at least 30 | 73.88 | 85.32 | 70.01 | layout |
+
+### Supply pushing, code 16
+
+From `signoff sim signoff/vinmode.toml pushing (on f52b3ac)` (bench pushing: transients at 1.71 and 1.89 V, 5 ps steps; not a row).
+
+| corner | low band (MHz/V) | high band (MHz/V) |
+|---|---|---|
+| tt | -182 | -100 |
+| ss_cold | -268 | -88 |
+| ff_hot | -128 | -87 |
+
+### Polarity locking range, ss_cold
+
+Bank units of kit MIM across one core's tank that push the phase error to 15 degrees (locking bench): 54.9 in the low band and 32.6 in the high band.
+
+### The calibration logic
+
+From the flow bench (the kit's stock OpenROAD flow on sky130hd): 484 cells, 5142 um2 of cell area, 618.1 uW at tt (the activity the flow bench states), worst setup slack 0.60 ns and hold slack 0.11 ns over its slow and fast corners with a 5% derate.
+
+### Plots
+
+![frequency against code](datasheet/frequency.png)
+
+![start-up](datasheet/startup.png)
+
+![wake sequence](datasheet/wake.png)
+
+![residual](datasheet/residual.png)
+
+![the drawn core](vinmode_core.png)
 <!-- datasheet end -->
