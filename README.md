@@ -110,24 +110,28 @@ The tests: the pytest suite, then the whole sign-off of each configuration in `s
 
 ## CPU time of the benches
 
-Measured in one whole `.ci/run` on a clean clone of commit bd25825 on this machine (8 cores), one ngspice thread a run, from each run's start and end in its folder. CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
+Measured in the whole `.ci/run` on a clean clone of commit f52b3ac on this machine (8 cores), one ngspice thread a run, from the first and last file of each run's folder. The flow runs OpenROAD on more than one thread, so its folder time (119 s) is below its CPU time (about 200 s, from `/usr/bin/time` of a `signoff sim` run). CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
 
 | bench | runs in `signoff run` | time a run | in all |
 |---|---|---|---|
-| search_high | 3 corners | 11.8 to 16.4 min | 43.5 min |
-| search_low | 3 corners | 12.7 to 14.4 min | 40.9 min |
-| coverage | 3 corners | 6.4 to 6.8 min | 19.7 min |
-| startup | 3 corners x 10 seeds | 13 to 17 s | 7.4 min |
-| prescaler | 3 corners | 29 to 30 s | 1.5 min |
+| search_high | 3 corners | 11.0 to 14.3 min | 39.2 min |
+| search_low | 3 corners | 12.1 to 13.3 min | 37.6 min |
+| coverage | 3 corners | 6.2 to 6.4 min | 18.8 min |
+| model | 3 corners x 10 samples | 17 to 30 s | 10.5 min |
+| startup | 3 corners x 10 seeds | 13 to 18 s | 7.4 min |
+| model_agree | 3 corners | 53 to 54 s | 2.7 min |
+| flow | once | 119 s | 2.0 min |
+| prescaler | 3 corners | 28 to 29 s | 1.4 min |
 | devices | 3 corners | 23 to 24 s | 1.2 min |
-| locking | ss_cold | 33 s | 0.5 min |
-| phase_noise | 3 corners | 8 to 10 s | 0.4 min |
-| power | tt | 21 s | 0.3 min |
-| powerdown | ff_hot | 6 s | 0.1 min |
-| buffer | 3 corners | under 1 s | |
+| phase_noise | 3 corners | 19 to 21 s | 1.0 min |
+| powerdown | ff_hot | 40 s | 0.7 min |
+| locking | ss_cold | 32 s | 0.5 min |
+| logic | once | 25 s | 0.4 min |
+| power | tt | 18 s | 0.3 min |
 | cal_smoke | tt | 2 s | |
+| buffer | 3 corners | under 1 s | |
 
-The whole `.ci/run` on a clean clone of f52b3ac took 126 CPU-minutes (7456 s user, 91 s system) and 22.0 minutes on 8 cores (`time` of `.ci/run`), with the model (30 runs), model_agree, phase_noise, the logic's bench, the flow and four planted faults; the table above lists the benches' per-run times from the earlier run of bd25825 and was not measured again. On 2 cores this is about 65 minutes by arithmetic; that was not run.
+The whole `.ci/run` took 126 CPU-minutes (7456 s user, 91 s system) and 22.0 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite, the Verilator build, the layout, the logic's synthesis, both configurations and their four planted faults). On 2 cores this is about 65 minutes by arithmetic; that was not run.
 
 ## Files
 

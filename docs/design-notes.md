@@ -68,6 +68,8 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The crossings' script fell behind the benches.** A rerun of `make crossings` after the model and the logic's cells landed failed every phase_noise and powerdown run, because its snapshot holds neither the model's command benches nor build/logic, and its plain coverage_ends deck at fast, 85 C, 1.98 V with resistors low and capacitors high ran for 61 CPU-minutes without ending on the new tail. The record of the earlier run stays, and the rerun stands in signoff/pending.
 
+**The residual met its limit with almost no spare.** The model read 11.97 MHz at ff_hot against 12 (10 samples). The largest in-band step there is about 21 MHz, and the full window counts in 2 MHz. Counting both edges of pre halves the count's step, and the model's search gives at most 11.1 MHz on the same tables. That change to the logic and the model's counter was built on a copy after the whole sign-off had run. Its logic bench, Icarus tests, fault, flow (setup slack 0.27 ns) and one co-simulated search_high at tt passed, but the logic's share of the power-down current rose from 0.34 to 1.02 uA at ff_hot, for a cause not found (three more flops leak about 5 nA). It has not been through the whole sign-off, so the logic still counts rising edges.
+
 ## Bench traps
 
 **Figures named with the bench's prefix were ignored.** signoff adds the bench name, so decks print bare names (`t90_ns = ...`). ngspice's `print` and `meas` also print `name = value` lines, which are read as figures of no row.
