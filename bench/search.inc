@@ -62,8 +62,20 @@ rf0 f0_source b0 1t
 rfe fe_source even_on 1t
 rfo fo_source odd_on 1t
 
+* the co-simulation's priming pulses (rtl/vinmode_cal_cosim.sv) end by 16 ns and stay off the pins
+vrelease release_source 0 pwl(0 0 20n 0 20.05n {vdd})
+arelease [release_source] [release_d] receive
+ab4 [b4_d release_d] b4_r released
+ab3 [b3_d release_d] b3_r released
+ab2 [b2_d release_d] b2_r released
+ab1 [b1_d release_d] b1_r released
+ab0 [b0_d release_d] b0_r released
+aeven [even_d release_d] even_r released
+aodd [odd_d release_d] odd_r released
+adone [done_d release_d] done_r released
+
 * logic outputs through 50 ps edges and 1 kohm, as from hd buffers
-aoutputs [b4_d b3_d b2_d b1_d b0_d even_d odd_d done_d]
+aoutputs [b4_r b3_r b2_r b1_r b0_r even_r odd_r done_r]
 + [b4_x b3_x b2_x b1_x b0_x even_x odd_x done_x] drive
 rb4 b4_x b4 1k
 rb3 b3_x b3 1k
@@ -78,6 +90,7 @@ cdone done 0 10f
 .model calibration d_cosim(simulation="$ROOT/build/cosim/vinmode_cal_cosim.so" delay=300p)
 .model receive adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model released d_and(rise_delay=1p fall_delay=1p)
 
 * start near full amplitude; the static sweep needs it, the co-simulation starts from power-down anyway
 .ic v(xdut.ap)=0.95 v(xdut.an)=0.35
