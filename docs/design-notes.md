@@ -70,6 +70,21 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The residual met its limit with almost no spare.** The model read 11.97 MHz at ff_hot against 12 (10 samples). The largest in-band step there is about 21 MHz, and the full window counts in 2 MHz. Counting both edges of pre halves the count's step, and the model's search gives at most 11.1 MHz on the same tables. That change to the logic and the model's counter was built on a copy after the whole sign-off had run. Its logic bench, Icarus tests, fault, flow (setup slack 0.27 ns) and one co-simulated search_high at tt passed, but the logic's share of the power-down current rose from 0.34 to 1.02 uA at ff_hot, for a cause not found (three more flops leak about 5 nA). It has not been through the whole sign-off, so the logic still counts rising edges.
 
+## Co-simulation
+
+**One search deck ended in two ways.** search_high at ss_cold ended at code 18 with the odd pair closed in some runs, and at code 0 with the even pair closed and done raised in others, with nothing changed but the process's environment and the transient's stop time. valgrind placed uninitialised reads in d_cosim's output routine (ngspice 45, digital.cm, found from the routine's strings). The code model keeps a record of its last output levels in event memory that it allocates but never initialises, and drops any output change that equals what the record holds. Where the heap left the pattern of a strong one (state 1, strength 0) in a pin's record, that pin's first rise never reached SPICE, so the code's reset value at 63 ns or the commanded pair at wake could be lost. A stop time or an environment of another length changes what earlier allocations leave in the heap, which fits the other dependences seen; that was not traced further. The cause was shown with a realloc preloaded into ngspice that fills new memory with that pattern: the deck with the former wrapper then read "done never rose", and code bit 4 stayed low for 300 ns. The co-simulation wrapper (rtl/vinmode_cal_cosim.sv, bench only) now drives every output high and then low before refclk's first fall, so that a real change writes each record before en rises, and the benches pass the outputs through XSPICE AND gates that hold them off the pins until 20 ns, so that the pins do not depend on which priming changes were dropped. A 70 ns run of the new deck under valgrind still reports these reads, since the priming's first changes are compared with the unset record.
+
+| run of search_high at ss_cold, one netlist | code | best code | gap | done_us | lo_ghz | CPU |
+|---|---|---|---|---|---|---|
+| `signoff sim` 1 | 18 | 19 | 1 | 4.76291 | 2.45521 | 682 s |
+| `signoff sim` 2 | 18 | 19 | 1 | 4.76291 | 2.45521 | 654 s |
+| `signoff sim` 3 | 18 | 19 | 1 | 4.76291 | 2.45521 | 643 s |
+| ngspice direct, with the run's start-up file | 18 | 19 | 1 | 4.76291 | 2.45521 | not timed |
+| ngspice direct, environment emptied (`env -i`) | 18 | 19 | 1 | 4.76291 | 2.45521 | not timed |
+| ngspice direct, realloc preloaded with the strong-one pattern | 18 | 19 | 1 | 4.76291 | 2.45521 | not timed |
+
+Every sweep frequency printed by the six runs is equal to the last digit. The former wrapper under the preloaded realloc, direct ngspice, read "search: done never rose". The static sweep's frequencies moved by up to 0.14% from those of a run before the change (code 19 at 2.44198 GHz then, 2.43856 now); its transients start from the .ic after the co-simulation, as noted under Model.
+
 ## Bench traps
 
 **Figures named with the bench's prefix were ignored.** signoff adds the bench name, so decks print bare names (`t90_ns = ...`). ngspice's `print` and `meas` also print `name = value` lines, which are read as figures of no row.
