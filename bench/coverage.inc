@@ -32,57 +32,108 @@ rc2 c2 b2 1k
 rc1 c1 b1 1k
 rc0 c0 b0 1k
 
-* start near full amplitude; the closed pair sets core b. 5 ps steps: at 10 ps the step placement moves single codes by up to 10 mhz.
-* the .ic drives current through the coil's dc path, so the count starts at the 10th cycle, once the envelope has settled
-.ic v(xdut.ap)=0.95 v(xdut.an)=0.35
+* start: 0.3 pC into core a's tank from the operating point, the same for every code.
+* an .ic near full amplitude drove 0.11 a through the coil, and the next transient inherited what its release left
+ikick xdut.an xdut.ap pwl(0 0 10p 3m 110p 3m 120p 0)
 .options klu
 
 .control
 set num_threads=1
-save xdut.ap xdut.an
 let flow = vector(32)
 let fhigh = vector(32)
 let vsup = @vdd[dc]
 let ends = @vends[dc]
-foreach band 0 1
-  if $band = 0
-    alter vev dc = vsup
-    alter vod dc = 0
-  else
-    alter vev dc = 0
-    alter vod dc = vsup
-  end
-  let code = 0
-  while code < 32
-    alter vc4 dc = floor(code/16)*vsup
-    alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
-    alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
-    alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
-    alter vc0 dc = (code - 2*floor(code/2))*vsup
-    tran 5p 15n 0
-    let vdiff = v(xdut.ap) - v(xdut.an)
-    let t1 = 0
-    let t2 = 0
-    meas tran t1 when vdiff=0 rise=10
-    meas tran t2 when vdiff=0 rise=20
-    if t2 <= t1
-      echo "coverage: frequency measure failed at band $band code $&code"
-      quit 1
+let first_ghz = 0
+let history_pct = 0
+let points_max = 0
+
+* the first code again at the end shows that no figure depends on the transients before it
+let runs = 0
+let last_run = 65 - 56*ends
+while runs < last_run
+  * a fresh circuit for each transient: after a transient, every later operating point in the
+  * session put ct at 1.2 v (0.63 v in the first), with 0.5 v across the centre trace's inductors
+  reset
+  save xdut.ap xdut.an
+
+  * a run whose step collapses still accepts points and never reaches the smallest step, which
+  * errs: the transient stops after this many points (3217 at 5 ps) and the bench fails.
+  * reset clears it with the save list
+  stop after 5000
+  let band = floor(runs/32)
+  let code = runs - 32*band
+  if ends > 0.5
+    let band = floor(runs/4)
+    let code = runs - 4*band
+    if code > 1
+      let code = code + 28
     end
-    let f = 10/(t2 - t1)/1e9
-    if $band = 0
+  end
+  if runs = last_run - 1
+    let band = 0
+    let code = 0
+  end
+  alter vev dc = (1 - band)*vsup
+  alter vod dc = band*vsup
+  alter vc4 dc = floor(code/16)*vsup
+  alter vc3 dc = (floor(code/8) - 2*floor(code/16))*vsup
+  alter vc2 dc = (floor(code/4) - 2*floor(code/8))*vsup
+  alter vc1 dc = (floor(code/2) - 2*floor(code/4))*vsup
+  alter vc0 dc = (code - 2*floor(code/2))*vsup
+
+  * 5 ps steps: at 10 ps the step placement moves single codes by up to 10 mhz. from the kick
+  * the frequency falls to its settled value by about 0.37 a pair of cycles; rising crossings
+  * 13 to 23 lie within 16 ns down to 1.45 ghz
+  tran 5p 16n 0 5p
+  let points = length(time)
+  let reached = time[points - 1]
+  if reached < 15.999e-9
+    echo "coverage: band $&band code $&code: the transient stopped at $&reached s after $&points time points"
+    quit 1
+  end
+  if points > points_max
+    let points_max = points
+  end
+  let vdiff = v(xdut.ap) - v(xdut.an)
+  let t1 = 0
+  let t2 = 0
+  let t3 = 0
+  meas tran t1 when vdiff=0 rise=13
+  meas tran t2 when vdiff=0 rise=18
+  meas tran t3 when vdiff=0 rise=23
+  if t1 <= 0 | t2 <= t1 | t3 <= t2
+    echo "coverage: frequency measure failed at band $&band code $&code"
+    quit 1
+  end
+
+  * settled: the two halves of the count agree in frequency and swing
+  let f = 10/(t3 - t1)/1e9
+  let drift_pct = 100*((t3 - t2)/(t2 - t1) - 1)
+  let swing1 = vecmax(abs(vdiff)*(time ge t1)*(time lt t2))
+  let swing2 = vecmax(abs(vdiff)*(time ge t2)*(time lt t3))
+  if abs(drift_pct) > 0.02 | swing1 < 0.1 | abs(swing2/swing1 - 1) > 0.01
+    echo "coverage: band $&band code $&code not settled: halves $&drift_pct % apart, swing $&swing1 and $&swing2 V"
+    quit 1
+  end
+  echo "coverage: band $&band code $&code: halves $&drift_pct % apart in period, swing $&swing1 and $&swing2 V, $&points points"
+  if runs = last_run - 1
+    let history_pct = 100*(f/first_ghz - 1)
+    echo "repeat band $&band code $&code $&f GHz"
+  else
+    if band = 0
       let flow[code] = f
     else
       let fhigh[code] = f
     end
-    echo "freq band $band code $&code $&f GHz"
-    destroy all
-    let code = code + 1
-    if ends > 0.5 & code = 2
-      let code = 30
-    end
+    echo "freq band $&band code $&code $&f GHz"
   end
+  if runs = 0
+    let first_ghz = f
+  end
+  destroy all
+  let runs = runs + 1
 end
+echo "coverage: at most $&points_max time points a transient"
 
 * band ends with one code to spare, and the largest step inside each band
 let low_top_ghz = flow[1]
@@ -116,6 +167,7 @@ echo "low_top_margin_pct = $&low_top_margin_pct"
 echo "low_bottom_margin_pct = $&low_bottom_margin_pct"
 echo "high_top_margin_pct = $&high_top_margin_pct"
 echo "high_bottom_margin_pct = $&high_bottom_margin_pct"
+echo "history_pct = $&history_pct"
 if ends < 0.5
   echo "low_step_mhz = $&low_step_mhz"
   echo "high_step_mhz = $&high_step_mhz"

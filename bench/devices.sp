@@ -35,8 +35,8 @@ rc0 c0 b0 1k
 .param core_schematic=0
 .csparam probe_dots = {core_schematic}
 
-* start near full amplitude; the closed pair sets core b
-.ic v(xdut.ap)=0.95 v(xdut.an)=0.35
+* start: 0.3 pC into core a's tank from the operating point, as in the coverage bench
+ikick xdut.an xdut.ap pwl(0 0 10p 3m 110p 3m 120p 0)
 .options klu
 
 .control
@@ -66,17 +66,12 @@ set devices = ( $devices bank xbankb.xin3 bbb3 b3 vlow vss bank xbankb.xip3 bbb3
 set devices = ( $devices bank xbankb.xin4 bbb4 b4 vlow vss bank xbankb.xip4 bbb4 b4 vbias vdd bank xbankb.xu4_0.xsw bx0 b4 by0 vss )
 set blocks = ( pair polsw bias bank )
 
-save vdd xdut.ap xdut.an xdut.bp xdut.bn even_on odd_on b0 b1 b2 b3 b4
 if probe_dots = 1
   set s = "."
 else
   set s = "_"
 end
 set c = xdut.xcore
-save {$c}.xpol{$s}even_off {$c}.xpol{$s}odd_off {$c}.vbias {$c}.vlow {$c}.xbias{$s}foot
-save {$c}.xbanka{$s}bb0 {$c}.xbanka{$s}bb1 {$c}.xbanka{$s}bb2 {$c}.xbanka{$s}bb3 {$c}.xbanka{$s}bb4
-save {$c}.xbankb{$s}bb0 {$c}.xbankb{$s}bb1 {$c}.xbankb{$s}bb2 {$c}.xbankb{$s}bb3 {$c}.xbankb{$s}bb4
-save {$c}.xbanka{$s}xu0{$s}x {$c}.xbanka{$s}xu0{$s}y {$c}.xbankb{$s}xu0{$s}x {$c}.xbankb{$s}xu0{$s}y
 
 let vsup = @vdd[dc]
 * the running worst lives in variables, which outlive each run's vectors
@@ -89,27 +84,37 @@ foreach band 0 1
   else
     set bname = high
   end
-  alter vev dc = vsup*(1 - $band)
-  alter vod dc = vsup*$band
   foreach code 0 31
+    * a fresh circuit for each transient, as in the coverage bench; reset also clears the
+    * save list and the bound on time points
+    reset
+    save vdd xdut.ap xdut.an xdut.bp xdut.bn even_on odd_on b0 b1 b2 b3 b4
+    save {$c}.xpol{$s}even_off {$c}.xpol{$s}odd_off {$c}.vbias {$c}.vlow {$c}.xbias{$s}foot
+    save {$c}.xbanka{$s}bb0 {$c}.xbanka{$s}bb1 {$c}.xbanka{$s}bb2 {$c}.xbanka{$s}bb3 {$c}.xbanka{$s}bb4
+    save {$c}.xbankb{$s}bb0 {$c}.xbankb{$s}bb1 {$c}.xbankb{$s}bb2 {$c}.xbankb{$s}bb3 {$c}.xbankb{$s}bb4
+    save {$c}.xbanka{$s}xu0{$s}x {$c}.xbanka{$s}xu0{$s}y {$c}.xbankb{$s}xu0{$s}x {$c}.xbankb{$s}xu0{$s}y
+    stop after 5000
+    alter vev dc = vsup*(1 - $band)
+    alter vod dc = vsup*$band
     alter vc4 dc = vsup*$code/31
     alter vc3 dc = vsup*$code/31
     alter vc2 dc = vsup*$code/31
     alter vc1 dc = vsup*$code/31
     alter vc0 dc = vsup*$code/31
-    * the tank settles from the .ic within about 6 ns: the window is the last 6 ns
-    tran 5p 14n 0
+    * the swing settles within 0.2% of its end by 8 ns from the kick: the window is the last 6 ns
+    tran 5p 14n 0 5p
     let rows = length(time)
-    if rows < 2700
-      echo "devices: $bname band code $code: $&rows time points"
+    let reached = time[rows - 1]
+    if rows < 2700 | reached < 13.999e-9
+      echo "devices: $bname band code $code: the transient stopped at $&reached s after $&rows time points"
       quit 1
     end
     let win = time ge 8n
-    * settled: the peak tank swing of the window's two halves agree within 2%
+    * settled: the peak tank swing of the window's two halves agree within 0.5%
     let swing = abs(v(xdut.ap) - v(xdut.an))
     let peak1 = vecmax(swing*win*(time lt 11n))
     let peak2 = vecmax(swing*(time ge 11n))
-    if peak1 < 0.1 | abs(peak2/peak1 - 1) > 0.02
+    if peak1 < 0.1 | abs(peak2/peak1 - 1) > 0.005
       echo "devices: $bname band code $code: tank not settled, peaks $&peak1 and $&peak2 V"
       quit 1
     end
@@ -117,7 +122,7 @@ foreach band 0 1
     let high_ap = vecmax(v(xdut.ap)*win)
     let low_bp = vecmin(v(xdut.bp) + 10*(1 - win))
     let high_bp = vecmax(v(xdut.bp)*win)
-    echo "devices: $bname band code $code: peak differential swing $&peak2 V; ap $&low_ap to $&high_ap V, bp $&low_bp to $&high_bp V"
+    echo "devices: $bname band code $code: peak differential swing $&peak1 and $&peak2 V; ap $&low_ap to $&high_ap V, bp $&low_bp to $&high_bp V"
 
     * short net names of the device list
     let vss = 0*time

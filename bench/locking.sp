@@ -49,8 +49,9 @@ rm3 cm m3 1g
 im3 0 m3 dc 0 ac 1
 xm3 m3 cm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* start near full amplitude; the closed pair sets core b
-.ic v(xdut.ap)=0.95 v(xdut.an)=0.35
+* start: 0.3 pC into core a's tank from the operating point, as in the coverage bench;
+* core b starts at rest and is pulled into the commanded polarity by the closed pair
+ikick xdut.an xdut.ap pwl(0 0 10p 3m 110p 3m 120p 0)
 .options klu
 
 .control
@@ -103,16 +104,20 @@ foreach b 0 1
     let cff = ctarget*1e15
     echo "locking: $band band, $n units, $&cff fF: mim $&w um square"
     alterparam wdet = $&w
+    * reset also clears the save list and the bound on time points, which a step that
+    * collapses would otherwise never meet (about 1420 points at 10 ps)
     reset
+    save xdut.ap xdut.an xdut.bp xdut.bn
+    stop after 2500
     alter vev dc = vsup*(1 - $b)
     alter vod dc = vsup*$b
     * 14 ns: the post script reads the last 12 cycles, settled after 5 ns. 10 ps steps:
     * both cores see the same step, and 5 ps moves the phase error by under 0.05 degree
-    save xdut.ap xdut.an xdut.bp xdut.bn
-    tran 10p 14n 0
+    tran 10p 14n 0 10p
     let rows = length(time)
-    if rows < 1300
-      echo "locking: $band band, $n units: $&rows time points"
+    let reached = time[rows - 1]
+    if rows < 1300 | reached < 13.999e-9
+      echo "locking: $band band, $n units: the transient stopped at $&reached s after $&rows time points"
       quit 1
     end
     wrdata lock_{$band}_{$n}.txt v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn)

@@ -26,19 +26,22 @@ rb2 b2 0 1k
 rb1 b1 0 1k
 rb0 b0 0 1k
 
-* start near full amplitude; the closed pair sets core b
-.ic v(xdut.ap)=0.95 v(xdut.an)=0.35
+* start: 0.3 pC into core a's tank from the operating point, as in the coverage bench
+ikick xdut.an xdut.ap pwl(0 0 10p 3m 110p 3m 120p 0)
 .options klu
 
 .control
 set num_threads=1
-save xdut.ap xdut.an
 let vnom = @vdd[dc]
 let dv = 0.09
 let f = vector(4)
 * f[0], f[1]: low band at vdd - dv, vdd + dv; f[2], f[3]: high band
 let run = 0
 while run < 4
+  * a fresh circuit and bound for each transient, as in the coverage bench
+  reset
+  save xdut.ap xdut.an
+  stop after 5000
   let band = floor(run/2)
   let vsup = vnom + dv*(2*(run - 2*band) - 1)
   alter vdd dc = vsup
@@ -46,29 +49,34 @@ while run < 4
   alter vc4 dc = vsup
   alter vev dc = vsup*(1 - band)
   alter vod dc = vsup*band
-  * 5 ps steps, as in the coverage bench. the envelope moves to the new supply's
-  * amplitude within about 6 ns (tt); whole cycles from 8 ns read within 0.2 MHz
-  * of the settled frequency, and 2.5 ps steps move the slope by under 1%.
-  * 10 cycles in the low band and 14 in the high band end before 16 ns down to
-  * 1.45 and 2.0 ghz
-  tran 5p 16n 0
-  let cycles = 10 + 4*band
-  let vdiff = v(xdut.ap) - v(xdut.an)
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when vdiff=0 rise=1 td=8n
-  if band = 0
-    meas tran t2 when vdiff=0 rise=11 td=8n
-  else
-    meas tran t2 when vdiff=0 rise=15 td=8n
+
+  * 5 ps steps and the count of the coverage bench, rising crossings 13 to 23
+  tran 5p 16n 0 5p
+  let points = length(time)
+  let reached = time[points - 1]
+  if reached < 15.999e-9
+    echo "pushing: band $&band, vdd $&vsup: the transient stopped at $&reached s after $&points time points"
+    quit 1
   end
-  if t1 < 8n | t2 <= t1
+  let vdiff = v(xdut.ap) - v(xdut.an)
+  let t1 = 0
+  let t2 = 0
+  let t3 = 0
+  meas tran t1 when vdiff=0 rise=13
+  meas tran t2 when vdiff=0 rise=18
+  meas tran t3 when vdiff=0 rise=23
+  if t1 <= 0 | t2 <= t1 | t3 <= t2
     echo "pushing: frequency measure failed at band $&band, vdd $&vsup"
     quit 1
   end
-  let f[run] = cycles/(t2 - t1)/1e6
+  let drift_pct = 100*((t3 - t2)/(t2 - t1) - 1)
+  if abs(drift_pct) > 0.02
+    echo "pushing: band $&band, vdd $&vsup not settled: halves $&drift_pct % apart in period"
+    quit 1
+  end
+  let f[run] = 10/(t3 - t1)/1e6
   let fr = f[run]
-  echo "pushing: band $&band vdd $&vsup: $&fr MHz over $&cycles cycles from $&t1 s"
+  echo "pushing: band $&band vdd $&vsup: $&fr MHz over 10 cycles from $&t1 s, halves $&drift_pct % apart in period"
   destroy all
   let run = run + 1
 end

@@ -16,6 +16,7 @@ import re
 import resource
 import shlex
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -63,6 +64,9 @@ BUDGETS = [
 ]
 STATED_AT_ONE_CORNER = {("tail", "i_ma"), ("lobuf", "idd_ma")}
 
+# the sign-off command's own limit on a run, as wall-clock minutes, where the bench gives none
+DEFAULT_MINUTES = 30
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!|(\w+) *= +failed *$)")
@@ -79,10 +83,14 @@ def folder(out, case_name, bench):
     return out / case_name / bench / "spec" / bench / case_name
 
 
-def run_timed(command, log, **options):
-    """Run a command to its end; returns its exit code and the CPU seconds of it and its children."""
+def run_timed(command, log, cpu_bound=None, **options):
+    """Run a command to its end, or for a cpu_bound in CPU seconds; returns its exit code and the CPU seconds of it and its children."""
+    def bounded():
+        resource.setrlimit(resource.RLIMIT_CPU, (cpu_bound, cpu_bound + 10))
+
     with open(log, "w") as stream:
-        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT, **options)
+        process = subprocess.Popen(command, stdout=stream, stderr=subprocess.STDOUT,
+                                   preexec_fn=bounded if cpu_bound else None, **options)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
@@ -121,7 +129,14 @@ def swap_passives(deck, res, cap):
     return deck, changed
 
 
-def run_swapped(tree, out, case, bench, post):
+def last_words(log):
+    """The last line that a run printed before ngspice's own closing line, which says why a deck quit."""
+    lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()] if log.exists() else []
+    lines = [line for line in lines if not line.startswith("ngspice-") or not line.endswith("done")]
+    return lines[-1][:200] if lines else "nothing"
+
+
+def run_swapped(tree, out, case, bench, entry):
     """Cases 5 and 6: the nearest case's deck with its resistor-capacitor files swapped."""
     source, target = folder(out, case[6], bench), folder(out, case[0], bench)
     if target.parent.parent.parent.exists():
@@ -139,12 +154,23 @@ def run_swapped(tree, out, case, bench, post):
     deck = re.sub(r"(?m)\A\* .*$", f"* run at {describe(case)}, from the deck of {case[6]}", deck)
     (target / "run.sp").write_text(deck)
 
+    # the command bounds its own runs by wall-clock minutes; this one gets as many CPU seconds,
+    # for a deck that has no bound of its own on a transient that stops advancing
+    bound = 60 * entry.get("minutes", DEFAULT_MINUTES)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(init.resolve()), "PDK": "sky130A"}
-    code, cpu = run_timed(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], target / "run.log", cwd=target, env=environment)
+    code, cpu = run_timed(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], target / "run.log", bound, cwd=target, env=environment)
     result = {"command": f"cd {target} && ngspice -b run.sp", "exit": code, "cpu": cpu}
+    faults = []
     # without the command's start-up file ngspice runs without the kit's compatibility mode, and its figures move
     if "Compatibility modes selected" not in (target / "run.log").read_text(errors="replace"):
-        result["fault"] = "ngspice did not read the start-up file of the command"
+        faults.append("ngspice did not read the start-up file of the command")
+    if code in (-signal.SIGXCPU, -signal.SIGKILL):
+        faults.append(f"stopped at its bound of {bound} CPU seconds, still running; last printed: {last_words(target / 'run.log')}")
+    elif code != 0:
+        faults.append(f"last printed: {last_words(target / 'run.log')}")
+    if faults:
+        result["fault"] = "; ".join(faults)
+    post = entry.get("post")
     if code == 0 and post:
         told = {"SIGNOFF_DIR": str(target), "SIGNOFF_CORNER": case[0], "SIGNOFF_PROCESS": case[1],
                 "SIGNOFF_VDD": str(case[2]), "SIGNOFF_TEMP": str(case[3]), "SIGNOFF_SEED": ""}
@@ -275,7 +301,7 @@ def main():
         results = [(case[0], run_signoff(tree, args.config, out, case, bench))]
         for other in CASES:
             if other[6] == case[0]:
-                results.append((other[0], run_swapped(tree, out, other, bench, decks[bench].get("post"))))
+                results.append((other[0], run_swapped(tree, out, other, bench, decks[bench])))
         return bench, results
 
     results = {}
