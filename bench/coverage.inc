@@ -32,8 +32,8 @@ rc2 c2 b2 1k
 rc1 c1 b1 1k
 rc0 c0 b0 1k
 
-* start: 0.3 pC into core a's tank from the operating point, the same for every code.
-* an .ic near full amplitude drove 0.11 a through the coil, and the next transient inherited what its release left
+* start from the operating point with 0.3 pC into core a's tank. an .ic near full amplitude
+* put 0.11 a through the coil, whose release swung the tank to 4.4 v and stalled one crossing
 ikick xdut.an xdut.ap pwl(0 0 10p 3m 110p 3m 120p 0)
 .options klu
 
@@ -56,10 +56,11 @@ while runs < last_run
   reset
   save xdut.ap xdut.an
 
-  * a run whose step collapses still accepts points and never reaches the smallest step, which
-  * errs: the transient stops after this many points (3217 at 5 ps) and the bench fails.
-  * reset clears it with the save list
+  * a step that collapses keeps accepting points above ngspice's smallest step, so it never
+  * errs: the transient stops after this many (3217 in a normal run) and the bench fails.
+  * reset clears the bound with the save list
   stop after 5000
+
   let band = floor(runs/32)
   let code = runs - 32*band
   if ends > 0.5
@@ -83,7 +84,9 @@ while runs < last_run
 
   * 5 ps steps: at 10 ps the step placement moves single codes by up to 10 mhz. from the kick
   * the frequency falls to its settled value by about 0.37 a pair of cycles; rising crossings
-  * 13 to 23 lie within 16 ns down to 1.45 ghz
+  * 13 to 23 lie within 16 ns down to 1.45 ghz. the count does not wait for vlow, which dips
+  * at start and recovers over about 250 ns: the codes with most units on then read up to
+  * 0.12% below their frequency after 1 us (code 30, slow, cold, resistors high, capacitors low)
   tran 5p 16n 0 5p
   let points = length(time)
   let reached = time[points - 1]
