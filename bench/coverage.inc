@@ -120,7 +120,7 @@ while runs < last_run
   end
   echo "coverage: band $&band code $&code: halves $&drift_pct % apart in period, swing $&swing1 and $&swing2 V, $&points points"
   if runs = last_run - 1
-    let history_pct = 100*(f/first_ghz - 1)
+    let history_pct = 100*abs(f/first_ghz - 1)
     echo "repeat band $&band code $&code $&f GHz"
   else
     if band = 0
