@@ -22,6 +22,16 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **A frequency measure ran past the end of the record.** At 1.72 GHz the 14th rising crossing lies beyond an 8 ns transient, and the bench stopped at code 22. The measure now spans crossings 3 to 11, which fit at 1.5 GHz.
 
+**A transient's operating point depended on the transient before it.** In one ngspice session, every operating point after the first put ct at 1.20 V, where the first put it at 0.63 V, with 0.52 V across the centre trace's inductors. No dc solution can hold that, and it was the same whatever the code or band. The next figure moved by up to 0.006% (tt, low band, code 0: 2.00842 GHz first, 2.00854 GHz after seven other codes). The frequency benches now `reset` the circuit before each transient, so each starts from the first operating point, and the same code reads the same to the last digit at tt, ss_cold, ff_hot and the six crossings (coverage's history_pct = 0, row start_history). The reset costs under 0.3 s a transient.
+
+**The start near full amplitude stalled at a crossing and moved figures by their history.** The `.ic` at 0.95 and 0.35 V put 0.11 A through the coil. At fast, 85 C, 1.98 V with resistors low and capacitors high, the step collapsed at 451 ps and the run never ended. The coverage, devices, pushing and locking benches now start from the operating point with 0.3 pC into core a's tank, as the model does. The frequency settles by about 0.37 a pair of cycles, and rising crossings 13 to 23 of a 16 ns run agree between their two halves within 0.01% (the bench fails past 0.02%). The same crossing deck now ends in 58 CPU-s. Band ends moved by under 0.02% from the old start, except the low band's code 0, which the old start read 0.065% low at tt. Pushing at tt reads -185 and -102 MHz/V (was -182 and -100).
+
+**A collapsed step never erred.** ngspice's smallest step is 1e-11 of the largest (5e-23 s at 5 ps), and ITL5 is accepted but not implemented, so a step of 1e-18 s kept accepting points. Every frequency transient now stops after a set number of time points (`stop after`), after which the bench prints where it stopped and quits 1: 5000 at 5 ps (a normal run has 3217), 2500 at 10 ps (1418). A copy with the old start at that crossing stopped at 451 ps after 5000 points and 99 CPU-s. The crossings script bounds its swapped-passive runs by the bench's minutes as CPU seconds, for decks without a bound of their own.
+
+**The count does not see the on plates' rail recover.** At slow, -40 C, 1.62 V with resistors high and capacitors low, vlow falls from 0.183 to 0.064 V at start and returns with about 250 ns. The low band's code 30 rises from 1.6981 GHz at 8 ns to 1.7002 GHz at 1 us, past the 1.70 GHz limit that it meets by 0.11% in the coverage count. The kick's size (0.3 to 3 mA) does not change the dip, which comes from the oscillation's start. Holding the frequency within 0.01% by 20 ns needs a plate-bias rail that recovers faster; it is not built (signoff/pending).
+
+**5 ps steps read low by the trapezoidal rule's phase error.** Halving the step moves the frequency four times less each time: at tt, the low band's code 0 reads 2.00842, 2.00896 and 2.00909 GHz at 5, 2.5 and 1.25 ps, and the high band's code 0 2.66857, 2.66977 and 2.67007, from the operating-point start. So 5 ps reads 0.035 to 0.060% below the converged frequency. Band tops read conservative by that much, and band bottoms optimistic by 0.02 to 0.03%.
+
 ## Tail
 
 **The lvt mirror leaked in power-down.** An lvt PMOS at L = 0.5 um leaks about 0.13 uA per 10 um at ff_hot with zero gate drive, about 6 uA for the 480 um mirror. A standard-Vt PMOS switch at L = 0.5 um in series with the mirror's sources leaks under 1 nA, and the mirror gate is held at vss while off.
