@@ -30,6 +30,8 @@ def residuals(tables):
                 found_band, code = search(tables, target, FULL, float(phase))
                 if found_band != band:
                     raise ValueError(f"target {target} MHz searched band {found_band}, not {band}")
+                if code is None:
+                    raise ValueError(f"target {target} MHz: the band check at code 16 reads the other band")
                 errors.append(abs(tables[band][code] / 1e6 - target))
             worst[target] = max(errors)
     return worst

@@ -1,9 +1,10 @@
 """The calibration logic's counter and search, step for step as rtl/vinmode_cal.sv.
 
-count = floor(f_LO / 16 * T_window + phase), T_window = 16 refclk cycles (short,
-win = 0) or 256 (full, win = 1) of the 32 MHz reference, so one count is 32 MHz
-or 2 MHz of LO. The logic compares unit * count with its reference in MHz
-(the band split, 2100, for the band check; tgt for the search).
+count = floor(f_LO / 8 * T_window + phase): both edges of pre = f_LO / 16 in a
+window of 16 refclk cycles (short, win = 0) or 256 (full, win = 1) of the 32 MHz
+reference, so one count is 16 MHz or 1 MHz of LO. The logic compares
+unit * count with its reference in MHz (the band split, 2100, for the band
+check; tgt for the search).
 """
 
 import math
@@ -12,7 +13,8 @@ from dataclasses import dataclass
 REFCLK_HZ = 32e6
 PRESCALE = 16
 WINDOW_CYCLES = {0: 16, 1: 256}
-UNIT_MHZ = {0: 32, 1: 2}
+EDGES = 2
+UNIT_MHZ = {0: 16, 1: 1}
 CODE_START = 16
 CODE_LAST = 31
 BAND_SPLIT_MHZ = 2100
@@ -30,8 +32,9 @@ class Count:
 def count(f_hz, win, phase):
     """The count that the logic's counter reads for an LO at f_hz.
 
-    The number of pre rising edges in the window: floor(f/16 * T_window + phase),
-    phase in [0, 1) being where the window opens within a pre cycle.
+    The number of edges of pre, rising and falling, in the window:
+    floor(f/8 * T_window + phase), phase in [0, 1) being where the window opens
+    within a half cycle of pre.
     """
     if win not in WINDOW_CYCLES:
         raise ValueError(f"win must be 0 or 1, not {win!r}")
@@ -39,14 +42,14 @@ def count(f_hz, win, phase):
         raise ValueError(f"phase must lie in [0, 1), not {phase!r}")
     if not (math.isfinite(f_hz) and f_hz >= 0.0):
         raise ValueError(f"frequency must be finite and not negative, not {f_hz!r}")
-    # f * cycles / (16 * 32 MHz) keeps whole-MHz frequencies exact in floating point
-    return math.floor(f_hz * WINDOW_CYCLES[win] / (PRESCALE * REFCLK_HZ) + phase)
+    # f * 2 * cycles / (16 * 32 MHz) keeps whole-MHz frequencies exact in floating point
+    return math.floor(f_hz * EDGES * WINDOW_CYCLES[win] / (PRESCALE * REFCLK_HZ) + phase)
 
 
 def compare(counted, win, reference_mhz):
     """(above, distance) as the logic's 13-bit accumulator gives them.
 
-    The accumulator starts at -(reference + 1) and adds the unit per pre cycle:
+    The accumulator starts at -(reference + 1) and adds the unit per edge of pre:
     its sign says whether unit * count exceeds the reference; the distance is
     |unit * count - reference|, less one when above.
     """
@@ -65,7 +68,9 @@ def band_of(tgt_mhz):
 def walk(freqs_hz, tgt_mhz, win, phase, band=None):
     """Every count of one search in order, and the code held at done.
 
-    freqs_hz[band][code] is the LO frequency in Hz. Returns (counts, code).
+    freqs_hz[band][code] is the LO frequency in Hz. Returns (counts, code);
+    code is None where the band check reads the wrong mode, since the logic
+    then checks again without end and never raises done.
     """
     if band is None:
         band = band_of(tgt_mhz)
@@ -83,11 +88,11 @@ def walk(freqs_hz, tgt_mhz, win, phase, band=None):
         return above, distance
 
     # band check at the start code; a wrong mode opens both pairs, closes the
-    # commanded one again and counts once more, then goes on either way
+    # commanded one again and counts again, which a static table repeats for ever
     code = CODE_START
     above, _ = measure("check", code, BAND_SPLIT_MHZ)
     if above != bool(band):
-        measure("recheck", code, BAND_SPLIT_MHZ)
+        return counts, None
 
     # successive approximation: keep the trial bit while the count is above tgt
     trial = CODE_START
@@ -116,20 +121,22 @@ def walk(freqs_hz, tgt_mhz, win, phase, band=None):
     return counts, code
 
 
-def search(freqs_hz, tgt_mhz, win, phase):
+def search(freqs_hz, tgt_mhz, win, phase, band=None):
     """(band, code) at done after a search from wake, as the logic runs it.
 
     freqs_hz: {0: 32 LO frequencies in Hz of the low band by code, 1: the same
     for the high band}. tgt_mhz: the logic's tgt input, the LO target in MHz.
     win: 0 short window (16 refclk cycles), 1 full window (256). phase: the
-    counter phase in [0, 1) used for every count of the search.
+    counter phase in [0, 1) used for every count of the search. band: the band
+    pin, by default as a user drives it, high band (1) for tgt above 2100 MHz,
+    else low band (0).
 
-    The logic takes its band from the band pin, not from tgt: tgt is compared
-    with BAND_SPLIT_MHZ (2100) only in the band check at code 16, whose retry
-    does not change the result for a static table. This function drives the
-    pin as a user would, high band (1) for tgt above 2100 MHz, else low band
-    (0), and searches that band's table.
+    The logic takes its band from the band pin, not from tgt: code 16 is
+    compared with BAND_SPLIT_MHZ (2100) only in the band check. The code is
+    None where the band check reads the other mode, which the logic never
+    leaves.
     """
-    band = band_of(tgt_mhz)
+    if band is None:
+        band = band_of(tgt_mhz)
     _, code = walk(freqs_hz, tgt_mhz, win, phase, band)
     return band, code

@@ -25,7 +25,6 @@ module vinmode_cal (
     SETTLE,
     CHECK,
     BREAK,
-    RECHECK,
     SEARCH,
     NEIGHBOUR,
     HOLD
@@ -81,31 +80,53 @@ module vinmode_cal (
   assign {band_sync, win_sync, tgt_sync} = inputs_sync;
 
   // frequency counter, pre domain
-  // starts at -(reference + 1) and adds 32 MHz (short window) or 2 MHz (full)
-  // per pre cycle, so its sign says whether the count is above the reference.
-  // pre must stay below 256 MHz. the count stops within three pre cycles of
-  // the window closing and is read two refclk cycles later, so it crosses
-  // into the refclk domain without a synchroniser
+  // both edges of pre are counted, each by its own accumulator behind its own
+  // window synchroniser, so the sum can be odd. one edge adds 16 mhz (short
+  // window) or 1 mhz (full). the rising side starts at -(reference + 1), so the
+  // sign of the sum says whether the count is above the reference. pre must stay
+  // below 256 mhz. each side stops within three of its edges after the window
+  // closes and is read two refclk cycles later, so the sum crosses into the
+  // refclk domain without a synchroniser
   logic        window;
   logic [11:0] reference_mhz;
-  logic [2:0]  window_pre;
+  logic [2:0]  window_rise;
+  logic [2:0]  window_fall;
+  logic [12:0] excess_rise;
+  logic [11:0] count_fall;
+  logic [3:0]  rise_fine;
+  logic [3:0]  fall_fine;
+  logic        rise_carry;
+  logic        fall_carry;
   logic [12:0] excess;
-  logic [3:0]  excess_fine;
-  logic        fine_carry;
 
-  assign {fine_carry, excess_fine} = win_sync ? {1'b0, excess[4:1]} + 5'd1 : {1'b1, excess[4:1]};
+  assign {rise_carry, rise_fine} = win_sync ? {1'b0, excess_rise[3:0]} + 5'd1 : {1'b1, excess_rise[3:0]};
+  assign {fall_carry, fall_fine} = win_sync ? {1'b0, count_fall[3:0]} + 5'd1 : {1'b1, count_fall[3:0]};
 
   always_ff @(posedge pre or negedge rst_n)
     if (!rst_n) begin
-      window_pre <= '0;
-      excess <= '0;
+      window_rise <= '0;
+      excess_rise <= '0;
     end else begin
-      window_pre <= {window_pre[1:0], window};
-      if (window_pre[1] && !window_pre[2])
-        excess <= {1'b1, ~reference_mhz};
-      else if (window_pre[2])
-        excess <= {excess[12:5] + {7'b0, fine_carry}, excess_fine, excess[0]};
+      window_rise <= {window_rise[1:0], window};
+      if (window_rise[1] && !window_rise[2])
+        excess_rise <= {1'b1, ~reference_mhz};
+      else if (window_rise[2])
+        excess_rise <= {excess_rise[12:4] + {8'b0, rise_carry}, rise_fine};
     end
+
+  always_ff @(negedge pre or negedge rst_n)
+    if (!rst_n) begin
+      window_fall <= '0;
+      count_fall <= '0;
+    end else begin
+      window_fall <= {window_fall[1:0], window};
+      if (window_fall[1] && !window_fall[2])
+        count_fall <= '0;
+      else if (window_fall[2])
+        count_fall <= {count_fall[11:4] + {7'b0, fall_carry}, fall_fine};
+    end
+
+  assign excess = excess_rise + {1'b0, count_fall};
 
   // distance to the target, less one when above it
   logic        above;
@@ -136,7 +157,7 @@ module vinmode_cal (
 
   assign pair_band = band_latched ^ band_flip;
   assign band_moved = band_sync != pair_band;
-  assign checking = (state == CHECK) || (state == RECHECK);
+  assign checking = state == CHECK;
   assign measuring = checking || (state == SEARCH) || (state == NEIGHBOUR);
   assign reference_mhz = checking ? BAND_SPLIT_MHZ : tgt_sync;
   assign wrong_mode = above != pair_band;
@@ -219,7 +240,7 @@ module vinmode_cal (
               pairs_open <= 1'b0;
               break_restart <= 1'b0;
               if (break_restart) state <= SETTLE;
-              else state <= RECHECK;
+              else state <= CHECK;
               timer <= '0;
             end
 
@@ -233,6 +254,8 @@ module vinmode_cal (
           if (timer == read) begin
             timer <= '0;
             case (state)
+              // a wrong mode opens both pairs and checks again, as often as
+              // it takes, so done never rises with the other band running
               CHECK:
                 if (wrong_mode) begin
                   state <= BREAK;
@@ -240,9 +263,6 @@ module vinmode_cal (
                 end else begin
                   state <= SEARCH;
                 end
-
-              RECHECK:
-                state <= SEARCH;
 
               // keep the trial bit while the count is above the target
               SEARCH:

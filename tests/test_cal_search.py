@@ -14,7 +14,7 @@ EN_NS = 50.0
 
 # stand-in oscillator: 2620 - 13 * code MHz with the odd pair closed, else
 # 2000 - 12 * code; with wrong_start it holds the other mode until both pairs
-# have been open at a refclk edge
+# have been open at a refclk edge, with wrong_always for good
 BENCH = r"""
 `timescale 1ps/1fs
 module bench;
@@ -34,6 +34,7 @@ module bench;
 
   logic mode_high = 1'b0;
   logic stuck = 1'b0;
+  logic held = 1'b0;
   real lo_mhz;
 
   always @(even_on or odd_on or stuck)
@@ -43,7 +44,7 @@ module bench;
     end
 
   always @(posedge refclk)
-    if (en && !even_on && !odd_on) stuck <= 1'b0;
+    if (en && !even_on && !odd_on && !held) stuck <= 1'b0;
 
   always @* lo_mhz = mode_high ? 2620.0 - 13.0 * b : 2000.0 - 12.0 * b;
 
@@ -107,10 +108,11 @@ module bench;
     if ($value$plusargs("win=%d", value)) win = value[0];
     if ($value$plusargs("tgt=%d", value)) tgt = value[11:0];
     if ($value$plusargs("stop_ns=%d", value)) stop_ns = value;
-    if ($test$plusargs("wrong_start")) begin
+    if ($test$plusargs("wrong_start") || $test$plusargs("wrong_always")) begin
       stuck = 1'b1;
       mode_high = ~band;
     end
+    held = $test$plusargs("wrong_always");
     #10 en = 1'b0;
     #(50000 - 10) en = 1'b1;
   end
@@ -235,7 +237,7 @@ def test_end_codes():
 
 def test_nearer_of_two_by_absolute_distance():
     # codes 12, 13 and 14 sit at 2464, 2451 and 2438 MHz; the full window
-    # counts within 2 MHz, so each pair below is 3 against 10 MHz apart
+    # counts within 1 MHz, so each pair below is 3 against 10 MHz apart
     cases = (
         (2441, 14),  # last trial 13, neighbour 14 nearer
         (2448, 13),  # last trial 13, kept
@@ -285,6 +287,24 @@ def test_band_check_retry():
         assert run.breaks == 1 and run.overlap == 0
         assert abs(run.final["code"] - 14) <= 1 and run.final["done"] == 1
         assert wake_us(run) < 6.0
+
+
+def test_wrong_mode_never_raises_done():
+    # the other band whatever pair is closed: the commanded pair opens and
+    # closes again at every check, the other never closes, and done stays low
+    for band, target in ((1, 2440), (0, 1830)):
+        run = simulate(band=band, tgt=target, wrong_always=True, stop_ns=12000)
+        assert run.done_rises == [] and run.final["done"] == 0
+        assert run.final["code"] == 16 and all(code == 16 for code in run.codes)
+        closes = {0: run.even_closes, 1: run.odd_closes}
+        assert closes[1 - band] == 0
+        # a check and its break take 22 refclk cycles, 687.5 ns
+        assert 15 <= run.breaks <= 17 and closes[band] == run.breaks + 1
+        assert run.overlap == 0 and run.unknown == 0
+
+    # full window: a check and its break take 261 cycles, 8.16 us
+    run = simulate(band=1, win=1, tgt=2440, wrong_always=True, stop_ns=60000)
+    assert run.done_rises == [] and run.even_closes == 0 and run.breaks == 7
 
 
 def test_power_down_and_wake():

@@ -22,13 +22,21 @@ REFCLK_PS = 31250
 def result(**changes):
     """A passing result of a plain search that ends at code 14 in the high band."""
     values = {"id": 0, "code": 14, "even": 0, "odd": 1, "done": 1, "rises": 1, "after_ns": 4800.0,
-              "overlap": 0, "moves": 0, "unknown": 0, "reset_bad": 0, "gap_ps": -1.0, "slips": 0}
+              "overlap": 0, "moves": 0, "unknown": 0, "reset_bad": 0, "gap_ps": -1.0, "slips": 0,
+              "even_closes": 0, "odd_closes": 1, "opens": 0, "reclose_ps": -1.0}
+    values.update(changes)
+    return values
+
+
+def stuck_result(**changes):
+    """A passing result of a high-band wake whose oscillator stays in the low band."""
+    values = result(code=16, done=0, rises=0, after_ns=-1.0, odd_closes=12, opens=11, reclose_ps=62500.0)
     values.update(changes)
     return values
 
 
 def fixed_search(code):
-    return lambda freqs_hz, tgt, win, phase: (1, code)
+    return lambda freqs_hz, tgt, win, phase, band: (1, code)
 
 
 def judged(scenario, got, code=14):
@@ -71,6 +79,8 @@ def test_results_read_every_field():
     assert [results[i]["code"] for i in (0, 1, 2)] == [19, 18, 19]
     assert results[1]["after_ns"] == pytest.approx(4762.875)
     assert (results[0]["even"], results[0]["odd"], results[0]["gap_ps"]) == (1, 0, -1.0)
+    assert (results[2]["even_closes"], results[2]["odd_closes"], results[2]["opens"]) == (1, 0, 0)
+    assert results[2]["reclose_ps"] == -1.0
 
 
 def test_results_missing_or_garbled_fail():
@@ -83,6 +93,9 @@ def test_results_missing_or_garbled_fail():
         run.parse_results(text.replace("R 1 18 1 0", "R 1 x 1 0"), [0, 1, 2])
     with pytest.raises(run.BenchError, match="unreadable"):
         run.parse_results(text.replace(" 4762.875", ""), [0, 1, 2])
+    with pytest.raises(run.BenchError, match="unreadable"):
+        run.parse_results(text.replace("R 1 18 1 0 1 1 4762.875 0 0 0 0 -1.0 0 1 0 0 -1.0",
+                                       "R 1 18 1 0 1 1 4762.875 0 0 0 0 -1.0 0"), [0, 1, 2])
     with pytest.raises(run.BenchError, match="twice"):
         run.parse_results(text.replace("R 2 19", "R 1 19"), [0, 1, 2])
     with pytest.raises(run.BenchError, match="says"):
@@ -121,8 +134,11 @@ def test_scenarios_cover_both_bands_and_windows():
     assert (0, 1, 1700) in grid and (0, 0, 1900) in grid and (1, 1, 2360) in grid and (1, 0, 2520) in grid
     assert all(1000 <= each.phase_ppm < 999000 for each in found)
     assert run.scenarios()[5].phase_ppm == found[5].phase_ppm   # fixed seed
-    assert {"band_after_en", "en_low", "tgt_change", "win_change", "band_change", "out_of_band"} <= {
+    assert {"band_after_en", "en_low", "tgt_change", "win_change", "band_change", "out_of_band", "stuck"} <= {
         each.label for each in found}
+    stuck = [(each.band, each.win) for each in found if each.stuck]
+    assert sorted(stuck) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert all(each.label == "stuck" for each in found if each.stuck)
 
 
 def test_judge_passes_a_right_search():
@@ -147,6 +163,26 @@ def test_judge_holds_the_low_band_and_full_window():
     assert len(judged(scenario, result())[1]) == 1                       # the high band's pair
 
 
+def test_judge_passes_a_stuck_wake_that_keeps_retrying():
+    for band, closes in ((1, {"odd_closes": 12}), (0, {"even_closes": 12, "odd_closes": 0})):
+        scenario = run.Scenario(0, "stuck", band, 0, 2440, 500000, stuck=1)
+        got = stuck_result(even=1 - band, odd=band, **closes)
+        assert judged(scenario, got) == (9, [])
+
+
+@pytest.mark.parametrize("changes", [
+    {"done": 1}, {"rises": 1}, {"even_closes": 1}, {"opens": 2}, {"odd_closes": 10},
+    {"reclose_ps": REFCLK_PS - 1}, {"reclose_ps": -1.0}, {"overlap": 1}, {"unknown": 1}, {"reset_bad": 1},
+    {"slips": 1}])
+def test_judge_catches_a_stuck_wake_that_ends_or_closes_the_other_pair(changes):
+    scenario = run.Scenario(0, "stuck", 1, 0, 2440, 500000, stuck=1)
+    checks, failures = judged(scenario, stuck_result(**changes))
+    assert checks == 9 and len(failures) >= 1
+    # the low band's wake reads its own pair's closings
+    scenario = run.Scenario(0, "stuck", 0, 0, 1830, 500000, stuck=1)
+    assert len(judged(scenario, stuck_result(even=1, odd=0))[1]) == 2
+
+
 def test_judge_asks_a_gap_of_one_refclk_cycle_on_a_band_change():
     scenario = run.Scenario(0, "t", 0, 0, 2440, 500000, events=[(200, run.BAND, 1)])
     assert judged(scenario, result(gap_ps=REFCLK_PS))[1] == []
@@ -157,21 +193,29 @@ def test_judge_asks_a_gap_of_one_refclk_cycle_on_a_band_change():
 def test_expected_codes_search_the_commanded_band_at_the_phase():
     seen = []
 
-    def recording(freqs_hz, tgt, win, phase):
-        seen.append((freqs_hz, tgt, win, phase))
+    def recording(freqs_hz, tgt, win, phase, band):
+        seen.append((freqs_hz, tgt, win, phase, band))
         return 1, 7
 
     table = {0: [1.8e9 - 1e7 * code for code in range(32)], 1: [2.4e9 - 1e7 * code for code in range(32)]}
     assert run.expected_codes(table, 0, 1, 2440, 0.25, recording) == {7}
-    assert all(freqs[0] == table[0] and freqs[1] == table[0] for freqs, _, _, _ in seen)
-    assert {(tgt, win) for _, tgt, win, _ in seen} == {(2440, 1)}
-    assert sorted(phase for _, _, _, phase in seen) == pytest.approx([0.25 - run.PHASE_SLACK, 0.25,
-                                                                     0.25 + run.PHASE_SLACK])
+    assert all(freqs is table for freqs, _, _, _, _ in seen)
+    assert {(tgt, win, band) for _, tgt, win, _, band in seen} == {(2440, 1, 0)}
+    assert sorted(phase for _, _, _, phase, _ in seen) == pytest.approx([0.25 - run.PHASE_SLACK, 0.25,
+                                                                        0.25 + run.PHASE_SLACK])
+
+
+def test_expected_codes_follow_the_pin_into_the_other_side_of_the_split():
+    # a low-band pin with a high-band target: the low band's code 0, not the high band's search
+    table = {0: [2.0e9 - 1e7 * code for code in range(32)], 1: [2.7e9 - 1.2e7 * code for code in range(32)]}
+    assert run.expected_codes(table, 0, 1, 2440, 0.25, search) == {0}
+    assert run.expected_codes(table, 1, 1, 1800, 0.25, search) == {31}
+    assert run.expected_codes(table, 1, 1, 2460, 0.25, search) == {20}
 
 
 def test_expected_codes_take_either_side_of_a_count_step():
     # a search whose code steps at phase 0.5
-    stepped = lambda freqs_hz, tgt, win, phase: (0, 9 if phase >= 0.5 else 8)
+    stepped = lambda freqs_hz, tgt, win, phase, band: (0, 9 if phase >= 0.5 else 8)
     table = {0: [1.8e9] * 32, 1: [2.4e9] * 32}
     assert run.expected_codes(table, 0, 0, 1800, 0.1, stepped) == {8}
     assert run.expected_codes(table, 0, 0, 1800, 0.9, stepped) == {9}
@@ -190,7 +234,7 @@ def table():
 def chosen(table):
     """Grid searches whose code moves with the phase: the model's at 0.3 and at 0.8 differ."""
     picked = []
-    for win, band, tgt in ((0, 1, t) for t in range(2400, 2480)):
+    for win, band, tgt in ((0, 1, t) for t in range(2360, 2521)):
         both = {0: table[band], 1: table[band]}
         if search(both, tgt, win, 0.3)[1] != search(both, tgt, win, 0.8)[1]:
             picked.append(run.Scenario(len(picked), "grid", band, win, tgt, 300000, 7250))
@@ -216,10 +260,25 @@ def test_bench_finds_the_models_code_at_its_phase(tmp_path, table):
     results = bench(tmp_path, table, found)
     assert run.judge(found, results, table, search) == (9 * 5 + 1, [])
     # the same codes against the model at the other phase: the phase is what the bench sets
-    shifted = lambda freqs_hz, tgt, win, phase: search(freqs_hz, tgt, win, (phase + 0.5) % 1.0)
+    shifted = lambda freqs_hz, tgt, win, phase, band: search(freqs_hz, tgt, win, (phase + 0.5) % 1.0, band)
     _, failures = run.judge(found[:3], results, table, shifted)
     assert len(failures) == 3
     assert results[3]["gap_ps"] >= REFCLK_PS and (results[3]["even"], results[3]["odd"]) == (0, 1)
+
+
+def test_bench_holds_a_stuck_wake_without_done(tmp_path, table):
+    found = [run.Scenario(0, "stuck", 1, 0, 2440, 300000, 7250, stuck=1),
+             run.Scenario(1, "stuck", 0, 0, 1830, 700000, 0, stuck=1)]
+    results = bench(tmp_path, table, found)
+    assert run.judge(found, results, table, search) == (18, [])
+    # 8 us at 22 refclk cycles a retry
+    assert [results[i]["opens"] for i in (0, 1)] == [11, 11]
+    assert (results[0]["odd_closes"], results[1]["even_closes"]) == (12, 12)
+    # without the stuck oscillator the same wakes end in their bands
+    for each in found:
+        each.stuck = 0
+    results = bench(tmp_path, table, found)
+    assert all(results[i]["done"] == 1 and results[i]["opens"] == 0 for i in (0, 1))
 
 
 def test_bench_stops_on_a_bad_table(tmp_path, table):

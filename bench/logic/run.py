@@ -6,9 +6,10 @@ The self-checking bench (logic_tb.sv) runs the logic against a behavioural
 oscillator whose LO per band and code comes from the table, over every 1 MHz
 target of both bands (low 1700..1900, high 2360..2520 MHz) in both windows,
 out-of-band targets, band, win and tgt changes mid-search and after done, en
-falling mid-search, and the band arriving 0.2 ns after en. The oscillator sets
-pre's phase to the scenario's phase p at each window's opening, so each count
-is the model's count at p, and the found code must be the one that the model's
+falling mid-search, the band arriving 0.2 ns after en, and an oscillator stuck in
+the other band. The oscillator sets pre's phase to the scenario's phase p (half
+cycles of pre since its last edge) at each window's opening, so each count is
+the model's both-edge count at p, and the found code must be the one that the model's
 search (model/search.py) gives at p, for the final band, win and tgt. Only
 where p lies within PHASE_SLACK of a count's step, where the simulator's
 femtosecond grid could tip the count, does either side of the step pass.
@@ -19,6 +20,11 @@ change opening both pairs for at least one refclk cycle; b steady while done is
 high; no unknown output while en is high; code 16, done 0 and both pairs open
 while en is low; en (or the last change) to done within 6 us (short window) or
 60 us (full).
+
+A stuck scenario's oscillator runs in the other band whatever pair is closed.
+The logic must never raise done and never close that band's pair, and must open
+both pairs and close the commanded one again at least MIN_RETRIES times, with
+both open for a refclk cycle or more each time.
 
 The reset test (reset_tb.sv) starts the logic with every register unknown.
 
@@ -46,12 +52,14 @@ SEED = 20261222
 LOW_TARGETS = range(1700, 1901)
 HIGH_TARGETS = range(2360, 2521)
 REFCLK_PS = 31250
+MIN_RETRIES = 3
 WAKE_LIMIT_NS = {0: 6000, 1: 60000}
 # a phase this close to a count's step may read either count on the simulator's grid
 PHASE_SLACK = 2e-6
 BAND, WIN, TGT, EN = 0, 1, 2, 3
 RESULT_FIELDS = ("id", "code", "even", "odd", "done", "rises", "after_ns", "overlap", "moves", "unknown",
-                 "reset_bad", "gap_ps", "slips")
+                 "reset_bad", "gap_ps", "slips", "even_closes", "odd_closes", "opens", "reclose_ps")
+REAL_FIELDS = ("after_ns", "gap_ps", "reclose_ps")
 
 
 class BenchError(Exception):
@@ -68,6 +76,7 @@ class Scenario:
     phase_ppm: int
     offset_ps: int = 0
     events: list = field(default_factory=list)   # (at_ps after en rises, kind, value)
+    stuck: int = 0                               # 1: the oscillator runs in the other band
 
     def final(self):
         """band, win, tgt after the last event."""
@@ -116,9 +125,9 @@ def scenarios(seed=SEED):
     rng = random.Random(seed)
     found = []
 
-    def add(label, band, win, tgt, events=()):
+    def add(label, band, win, tgt, events=(), stuck=0):
         found.append(Scenario(len(found), label, band, win, tgt, rng.randrange(1000, 999000),
-                              rng.randrange(0, REFCLK_PS, 250), list(events)))
+                              rng.randrange(0, REFCLK_PS, 250), list(events), stuck))
 
     for win in (0, 1):
         for band, targets in ((0, LOW_TARGETS), (1, HIGH_TARGETS)):
@@ -154,6 +163,11 @@ def scenarios(seed=SEED):
         for stale, late, targets in ((0, 1, HIGH_TARGETS), (1, 0, LOW_TARGETS)):
             for _ in range(4):
                 add("band_after_en", stale, win, rng.choice(targets), [(200, BAND, late)])
+
+    # the other band whatever pair is closed
+    for win in (0, 1):
+        add("stuck", 0, win, rng.choice(LOW_TARGETS), stuck=1)
+        add("stuck", 1, win, rng.choice(HIGH_TARGETS), stuck=1)
     return found
 
 
@@ -161,7 +175,7 @@ def write_stimulus(found, path):
     lines = []
     for each in found:
         lines.append(f"S {each.id} {each.band} {each.win} {each.tgt} {each.phase_ppm} {each.offset_ps} "
-                     f"{each.limit_ns()} {len(each.events)}")
+                     f"{each.limit_ns()} {each.stuck} {len(each.events)}")
         lines += [f"E {at} {kind} {value}" for at, kind, value in each.events]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -182,7 +196,7 @@ def parse_results(text, expected_ids):
             if len(words) != len(RESULT_FIELDS):
                 raise BenchError(f"unreadable result line: {line!r}")
             try:
-                values = {name: float(word) if name in ("after_ns", "gap_ps") else int(word)
+                values = {name: float(word) if name in REAL_FIELDS else int(word)
                           for name, word in zip(RESULT_FIELDS, words)}
             except ValueError as error:
                 raise BenchError(f"unreadable result line: {line!r}") from error
@@ -203,12 +217,28 @@ def parse_results(text, expected_ids):
 def expected_codes(table, band, win, tgt, phase, search):
     """The codes that the model's search gives at phase, and within PHASE_SLACK of it.
 
-    The band's own table goes in for both bands, so the model searches the band
-    that the pin commands, whatever band it would choose for tgt.
+    The model searches the band that the pin commands, whatever band a user
+    would choose for tgt.
     """
-    both = {0: table[band], 1: table[band]}
     phases = {phase, max(0.0, phase - PHASE_SLACK), min(1.0 - 1e-12, phase + PHASE_SLACK)}
-    return {search(both, tgt, win, each)[1] for each in phases}
+    return {search(table, tgt, win, each, band)[1] for each in phases}
+
+
+def stuck_rules(each, got):
+    """The checks of a scenario whose oscillator runs in the other band."""
+    closes = {0: got["even_closes"], 1: got["odd_closes"]}
+    return [
+        ("bench oscillator slipped at a window's opening", got["slips"] == 0),
+        (f"done {got['done']} with {got['rises']} rises in the other band", got["done"] == 0 and got["rises"] == 0),
+        (f"the other band's pair closed {closes[1 - each.band]} times", closes[1 - each.band] == 0),
+        (f"{got['opens']} retries, at least {MIN_RETRIES} wanted", got["opens"] >= MIN_RETRIES),
+        (f"the commanded pair closed {closes[each.band]} times for {got['opens']} openings",
+         closes[each.band] >= got["opens"]),
+        (f"pairs open {got['reclose_ps']:.0f} ps at a retry", got["reclose_ps"] >= REFCLK_PS),
+        (f"{got['overlap']} overlaps of the pairs", got["overlap"] == 0),
+        (f"{got['unknown']} unknown outputs while en was high", got["unknown"] == 0),
+        (f"{got['reset_bad']} wrong levels while en was low", got["reset_bad"] == 0),
+    ]
 
 
 def judge(found, results, table, search):
@@ -217,6 +247,11 @@ def judge(found, results, table, search):
     failures = []
     for each in found:
         got = results[each.id]
+        if each.stuck:
+            rules = stuck_rules(each, got)
+            checks += len(rules)
+            failures += [(each, what) for what, passed in rules if not passed]
+            continue
         band, win, tgt = each.final()
         codes = expected_codes(table, band, win, tgt, each.phase_ppm / 1e6, search)
         rules = [
@@ -283,10 +318,10 @@ def load_search(model_root):
         from model.search import count, search
     except ImportError as error:
         raise BenchError(f"cannot import model.search from {model_root}: {error}") from error
-    # the bench's oscillator reads floor(f/16 * T_window + phase): the model must count alike
-    for f_hz, win, phase, known in ((1.8e9, 0, 0.5, 56), (1.8e9, 0, 0.8, 57), (2.44e9, 1, 0.1, 1220),
-                                    (2.44e9, 1, 0.0, 1220), (1.7e9, 1, 0.9, 850), (2.5e9, 0, 0.8, 78),
-                                    (2.5e9, 0, 0.9, 79)):
+    # the bench's oscillator reads floor(f/8 * T_window + phase): the model must count alike
+    for f_hz, win, phase, known in ((1.8e9, 0, 0.4, 112), (1.8e9, 0, 0.5, 113), (2.44e9, 1, 0.1, 2440),
+                                    (2.44e9, 1, 0.0, 2440), (1.701e9, 1, 0.9, 1701), (2.5e9, 0, 0.7, 156),
+                                    (2.5e9, 0, 0.8, 157)):
         if count(f_hz, win, phase) != known:
             raise BenchError(f"the model counts {count(f_hz, win, phase)} for {f_hz} Hz, window {win}, "
                              f"phase {phase}; the bench's oscillator gives {known}")
