@@ -80,53 +80,62 @@ module vinmode_cal (
   assign {band_sync, win_sync, tgt_sync} = inputs_sync;
 
   // frequency counter, pre domain
-  // both edges of pre are counted, each by its own accumulator behind its own
-  // window synchroniser, so the sum can be odd. one edge adds 16 mhz (short
-  // window) or 1 mhz (full). the rising side starts at -(reference + 1), so the
-  // sign of the sum says whether the count is above the reference. pre must stay
-  // below 256 mhz. each side stops within three of its edges after the window
-  // closes and is read two refclk cycles later, so the sum crosses into the
-  // refclk domain without a synchroniser
+  // both edges of pre count, 16 mhz each in the short window and 1 mhz in the
+  // full one. the rising side starts at -(reference + 1) and adds two units a
+  // cycle, so the sign of the sum says whether the count is above the
+  // reference. each side has its own window synchroniser, so within the window
+  // the falling edges number the rising ones plus or minus one at most, and
+  // two-bit counts of each side give that difference, one unit added or taken.
+  // pre must stay below 256 mhz. each side stops within three of its edges of
+  // the window closing and is read two refclk cycles later, so the sum crosses
+  // into the refclk domain without a synchroniser
   logic        window;
   logic [11:0] reference_mhz;
   logic [2:0]  window_rise;
   logic [2:0]  window_fall;
   logic [12:0] excess_rise;
-  logic [11:0] count_fall;
-  logic [3:0]  rise_fine;
-  logic [3:0]  fall_fine;
-  logic        rise_carry;
-  logic        fall_carry;
+  logic [3:0]  excess_fine;
+  logic        fine_carry;
+  logic [1:0]  rises;
+  logic [1:0]  falls;
+  logic [1:0]  lead;
+  logic [12:0] unit;
   logic [12:0] excess;
 
-  assign {rise_carry, rise_fine} = win_sync ? {1'b0, excess_rise[3:0]} + 5'd1 : {1'b1, excess_rise[3:0]};
-  assign {fall_carry, fall_fine} = win_sync ? {1'b0, count_fall[3:0]} + 5'd1 : {1'b1, count_fall[3:0]};
+  assign {fine_carry, excess_fine} = win_sync ? {1'b0, excess_rise[4:1]} + 5'd1 : {1'b1, excess_rise[4:1]};
 
   always_ff @(posedge pre or negedge rst_n)
     if (!rst_n) begin
       window_rise <= '0;
       excess_rise <= '0;
+      rises <= '0;
     end else begin
       window_rise <= {window_rise[1:0], window};
-      if (window_rise[1] && !window_rise[2])
+      if (window_rise[1] && !window_rise[2]) begin
         excess_rise <= {1'b1, ~reference_mhz};
-      else if (window_rise[2])
-        excess_rise <= {excess_rise[12:4] + {8'b0, rise_carry}, rise_fine};
+        rises <= '0;
+      end else if (window_rise[2]) begin
+        excess_rise <= {excess_rise[12:5] + {7'b0, fine_carry}, excess_fine, excess_rise[0]};
+        rises <= rises + 2'd1;
+      end
     end
 
   always_ff @(negedge pre or negedge rst_n)
     if (!rst_n) begin
       window_fall <= '0;
-      count_fall <= '0;
+      falls <= '0;
     end else begin
       window_fall <= {window_fall[1:0], window};
       if (window_fall[1] && !window_fall[2])
-        count_fall <= '0;
+        falls <= '0;
       else if (window_fall[2])
-        count_fall <= {count_fall[11:4] + {7'b0, fall_carry}, fall_fine};
+        falls <= falls + 2'd1;
     end
 
-  assign excess = excess_rise + {1'b0, count_fall};
+  assign lead = falls - rises;
+  assign unit = win_sync ? 13'd1 : 13'd16;
+  assign excess = (lead == 2'd1) ? excess_rise + unit :
+                  (lead == 2'd3) ? excess_rise - unit : excess_rise;
 
   // distance to the target, less one when above it
   logic        above;

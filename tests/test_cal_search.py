@@ -7,6 +7,8 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "vinmode_cal.sv"
 REFCLK_NS = 31.25
@@ -152,6 +154,58 @@ endmodule
 """
 
 
+# pre at a fixed frequency and duty cycle; each window's edges counted here
+# against the sum that the logic reads two refclk cycles after it closes
+COUNTER_BENCH = r"""
+`timescale 1ps/1fs
+module counter_bench;
+  logic refclk = 1'b0;
+  logic en = 1'bx;
+  logic band = 1'b1;
+  logic win = 1'b0;
+  logic [11:0] tgt = 12'd2440;
+  logic pre = 1'b0;
+  logic [4:0] b;
+  logic even_on, odd_on, done;
+  real period_ps = 6557.0;
+  real duty = 0.5;
+  integer value, edges = 0, stop_ns = 6000;
+
+  vinmode_cal dut (.refclk, .pre, .en, .band, .win, .tgt, .b, .even_on, .odd_on, .done);
+
+  always #15625 refclk = ~refclk;
+
+  initial begin
+    if ($value$plusargs("period_ps=%d", value)) period_ps = value;
+    if ($value$plusargs("duty_pct=%d", value)) duty = value / 100.0;
+    if ($value$plusargs("win=%d", value)) win = value[0];
+    if ($value$plusargs("tgt=%d", value)) tgt = value[11:0];
+    if ($value$plusargs("stop_ns=%d", value)) stop_ns = value;
+    #10 en = 1'b0;
+    #(50000 - 10) en = 1'b1;
+    #1234;
+    forever begin
+      pre = 1'b1;
+      #(duty * period_ps) pre = 1'b0;
+      #((1.0 - duty) * period_ps);
+    end
+  end
+
+  always @(posedge pre or negedge pre) if (dut.window === 1'b1) edges = edges + 1;
+  always @(posedge dut.window) edges = 0;
+
+  always @(posedge dut.clk)
+    if (dut.measuring && dut.timer == dut.read)
+      $display("W %0d %0d %0d %0d", edges, $signed(dut.excess), dut.reference_mhz, dut.win_sync);
+
+  initial begin
+    #(stop_ns * 1000.0);
+    $finish;
+  end
+endmodule
+"""
+
+
 @dataclass
 class Run:
     reset: dict
@@ -176,6 +230,23 @@ def compiled():
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(folder / "bench.sv"), str(RTL)],
                    check=True, capture_output=True, text=True)
     return folder / "bench.vvp"
+
+
+def count_windows(**plusargs):
+    """(edges, excess, reference, win) of each window that the logic read."""
+    folder = Path(tempfile.mkdtemp(prefix="test_cal_counter_"))
+    try:
+        (folder / "bench.sv").write_text(COUNTER_BENCH)
+        subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(folder / "bench.sv"), str(RTL)],
+                       check=True, capture_output=True, text=True)
+        arguments = [f"+{key}={value}" for key, value in plusargs.items()]
+        text = subprocess.run(["vvp", "-n", str(folder / "bench.vvp"), *arguments], check=True, capture_output=True,
+                              text=True, timeout=60).stdout
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    windows = [tuple(int(word) for word in line.split()[1:]) for line in text.splitlines() if line.startswith("W ")]
+    assert windows, f"the counter bench read no window:\n{text}"
+    return windows
 
 
 def levels(line):
@@ -212,6 +283,23 @@ def simulate(**plusargs):
 
 def wake_us(run, start_ns=EN_NS):
     return (run.done_rises[-1] - start_ns) / 1000.0
+
+
+@pytest.mark.parametrize("duty_pct", [30, 50, 70])
+@pytest.mark.parametrize("win, unit, stop_ns", [(0, 16, 6000), (1, 1, 30000)])
+def test_counter_reads_every_edge_of_pre(duty_pct, win, unit, stop_ns):
+    # pre at 152.5 MHz (LO 2440 MHz): 152.5 edges in the short window, 2440 in the full one
+    windows = count_windows(period_ps=6557, duty_pct=duty_pct, win=win, stop_ns=stop_ns)
+    assert len(windows) >= 3
+    for edges, excess, reference, window in windows:
+        assert window == win
+        assert excess == unit * edges - reference - 1
+        assert edges in ((152, 153) if win == 0 else (2439, 2440, 2441))
+    # the band check's reference, then tgt
+    assert windows[0][2] == 2100 and windows[-1][2] == 2440
+    # a count can be odd
+    if win == 0:
+        assert {edges % 2 for edges, _, _, _ in windows} == {0, 1}
 
 
 def test_reset_and_short_wake():
