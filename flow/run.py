@@ -87,7 +87,7 @@ def main():
         shutil.rmtree(os.path.join(work, folder), ignore_errors=True)
 
     env = dict(os.environ, TMPDIR="/tmp")
-    cores = min(os.cpu_count() or 1, 3)
+    cores = min(os.cpu_count() or 1, 2)
     run(["make", "-f", os.path.join(flow_home, "Makefile"),
          f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}", f"NUM_CORES={cores}"],
         os.path.join(work, "flow.log"), env)
