@@ -31,7 +31,7 @@ Two identical NMOS cross-coupled cores share one four-port coil. Their relative 
 | vinmode_tspc | spice/vinmode_tspc.sp | four TSPC divide-by-2 stages |
 | vinmode_core | spice/vinmode_core.sp, layout/core.py | gm, banks, polsw and plate bias: the drawn core, mirror-symmetric about the axis through polsw; its wiring is the tank's fixed capacitance |
 | vinmode | spice/vinmode.sp | the analog top: core, coil, tail, both buffers, prescaler |
-| vinmode_cal | rtl/vinmode_cal.sv | calibration logic: band latch, gated refclk, successive approximation, nearer of the last two codes |
+| vinmode_cal | rtl/vinmode_cal.sv | calibration logic: band latch, gated refclk, a counter of both edges of pre, a band check repeated until the mode is right, successive approximation, nearer of the last two codes |
 
 ![vinmode_core layout](docs/vinmode_core.png)
 

@@ -16,7 +16,7 @@ Each transient runs in an ngspice session of its own from the operating point, s
 
 ## Counter and search
 
-`model.search` follows rtl/vinmode_cal.sv step for step. The counter reads count = floor(f / 16 · T_window + phase), T_window = 16 refclk cycles (short, 32 MHz a count) or 256 (full, 2 MHz a count), phase in [0, 1) where the window opens within a cycle of pre. The logic compares 32 · count or 2 · count with its reference in 13-bit arithmetic (`compare`). The search checks the band at code 16 against 2100 MHz (a wrong mode counts once more and goes on), runs the successive approximation from bit 4 to bit 0, keeping a bit while the count is above tgt, and keeps the nearer of the last two codes (a tie keeps the lower code); it ends at 31 without a count at a code 32. `search(freqs_hz, tgt_mhz, win, phase)` returns (band, code), with the band pin set as a user sets it, high above 2100 MHz; `walk` returns every count as well.
+`model.search` follows rtl/vinmode_cal.sv step for step. The counter reads count = floor(f / 8 · T_window + phase), both edges of pre in a window of 16 refclk cycles (short, 16 MHz a count) or 256 (full, 1 MHz a count), phase in [0, 1) where the window opens within a half cycle of pre. The logic compares 16 · count or count with its reference in 13-bit arithmetic (`compare`). The search checks the band at code 16 against 2100 MHz and, while the count reads the other band, opens the pairs and checks again without end, so a table on the wrong side gives no code (None). It then runs the successive approximation from bit 4 to bit 0, keeping a bit while the count is above tgt, and keeps the nearer of the last two codes (a tie keeps the lower code); it ends at 31 without a count at a code 32. `search(freqs_hz, tgt_mhz, win, phase, band=None)` returns (band, code), with the band pin set as a user sets it (high above 2100 MHz) unless it is given; `walk` returns every count as well.
 
 The model bench searches every 1 MHz target of both bands (1700 to 1900 and 2360 to 2520 MHz) at 64 phases with the full window and prints the worst |f(code) - target| as `residual_mhz`. It writes `model.json` in the run's folder: the parameters, f per code per band, and the worst error per target.
 
