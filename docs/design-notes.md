@@ -78,7 +78,15 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The crossings' script fell behind the benches.** A rerun of `make crossings` after the model and the logic's cells landed failed every phase_noise and powerdown run, because its snapshot holds neither the model's command benches nor build/logic, and its plain coverage_ends deck at fast, 85 C, 1.98 V with resistors low and capacitors high ran for 61 CPU-minutes without ending on the new tail. The record of the earlier run stays, and the rerun stands in signoff/pending.
 
-**The residual met its limit with almost no spare.** The model read 11.97 MHz at ff_hot against 12 (10 samples). The largest in-band step there is about 21 MHz, and the full window counts in 2 MHz. Counting both edges of pre halves the count's step, and the model's search gives at most 11.1 MHz on the same tables. That change to the logic and the model's counter was built on a copy after the whole sign-off had run. Its logic bench, Icarus tests, fault, flow (setup slack 0.27 ns) and one co-simulated search_high at tt passed, but the logic's share of the power-down current rose from 0.34 to 1.02 uA at ff_hot, for a cause not found (three more flops leak about 5 nA). It has not been through the whole sign-off, so the logic still counts rising edges.
+**The residual met its limit with almost no spare.** The model read 11.97 MHz at ff_hot against 12 (10 samples), because the full window counted rising edges of pre only, 2 MHz of LO a count, and the largest in-band step there is about 21 MHz. Both edges are now counted, each side behind its own window synchroniser, so a count can be odd and is 1 MHz (full) or 16 MHz (short); a both-edge count gated by one window would open and close on one edge and stay even. The model counts floor(f·T_win/8 + φ). The worst residual over ten samples is now 9.65 (tt), 8.73 (ss_cold) and 11.11 MHz (ff_hot) on the model bench, and a project row holds it within 11.5 MHz.
+
+**The band check could end in the wrong band.** After its one retry the logic searched whatever the recount said, so done could rise with the other band's pair closed. A wrong-mode count now always opens both pairs for two cycles, closes the commanded pair again and counts once more. done stays low for as long as the mode is wrong, and only the commanded pair ever closes, so a wake that cannot reach its band misses the wake row. The logic bench holds four wakes whose oscillator stays in the other band (11 retries in 8 us with the short window, 7 in 62 us with the full one, done never rising), and cal_smoke a third wake on the co-simulated logic (10 retries in 7.5 us, rows stuck_band_done, stuck_band_pair and stuck_band_retries).
+
+**The first both-edge counter cost 208 cells.** A falling-edge accumulator and a 13-bit adder into the refclk domain took synthesis from 446 to 654 cells. Within one window the falling edges number the rising ones plus or minus one, so the falling side now keeps a two-bit count against the rising side's two low bits, and the difference adds or takes one unit from the rising accumulator, which adds two units a cycle. Synthesis gives 508 cells (549 routed), setup slack 0.40 ns and hold 0.10 ns at the slow and fast corners.
+
+**The logic bench's oscillator dropped edges when its phase was set.** Setting pre's phase at a window's opening rescheduled only the next rising edge. When pre was low, the next falling edge was skipped, so the both-edge count read one low in 280 checks. The phase is now set in half cycles, and the next edge is of the kind that pre's present level calls for.
+
+**A first both-edge copy raised the logic's power-down current from 0.34 to 1.02 uA.** With every logic cell given its own supply source in a copy of the powerdown run at ff_hot, 283 of the logic's 347 nA is the clock gate's latch (dlxtn_1), clocked by the free-running refclk, and each flop leaks only 0.3 nA. Three flops clocked from refclk's falling edge ahead of the gate, on a copy, raised the logic's share from 0.36 to 1.26 uA, about 0.3 uA a flop. The earlier copy no longer exists, so its 0.68 uA is matched by magnitude to two or three cells clocked ahead of the gate, not reproduced. The present logic clocks nothing ahead of the gate and reads 0.350 uA of logic and 0.507 uA in all.
 
 ## Co-simulation
 
@@ -177,7 +185,7 @@ Every sweep frequency printed by the six runs is equal to the last digit. The fo
 
 **One fitted capacitance left the codes' ends 0.5 to 1% off.** The .ac at rest reads each bit's step 5 to 8% larger than the transients do, because the swing moves the units', switches' and pairs' capacitance. A fixed part alone, fitted to codes 0 and 31, left +0.84 and -0.50% (low band) and +1.03 and -0.67% (high band) at those codes at tt. The fit now takes the fixed part and one factor on the .ac's steps (0.94 to 0.95 in the low band, 0.92 in the high band), which keeps the steps' ratios and so their mismatch. Code 16 then lies within 0.12, 0.08 and 0.14% of its converged transient at tt, ss_cold and ff_hot.
 
-**The full-window residual sits at its limit at ff_hot.** Over ten samples the model reads 11.57 to 11.97 MHz at ff_hot (9.68 to 10.65 at tt, 8.12 to 8.99 at ss_cold), against 12. The worst case is the low band's 1895 MHz target, between codes 2 and 3, which step 21.1 MHz there; the 2 MHz count of the full window then picks the farther code. Before the tail's reference chain was strengthened, one sample of ten read 12.22 MHz (high band, 2519 MHz). Counting both edges of pre, so that a count is 1 MHz, gives at most 11.11 MHz over the same ten tables (computed with the model's search, its unit changed). The logic is unchanged.
+**The full-window residual sits at its limit at ff_hot.** Over ten samples the model reads 11.57 to 11.97 MHz at ff_hot (9.68 to 10.65 at tt, 8.12 to 8.99 at ss_cold), against 12. The worst case is the low band's 1895 MHz target, between codes 2 and 3, which step 21.1 MHz there; the 2 MHz count of the full window then picks the farther code. Before the tail's reference chain was strengthened, one sample of ten read 12.22 MHz (high band, 2519 MHz). Both edges of pre are now counted (Logic), and the same samples read 11.11 MHz at ff_hot.
 
 **The first Leeson estimate took one core's power with both cores' noise.** It read 3 dB pessimistic (design review, R14). The estimate now takes P_s = vpk^2 / (2 R_p) of the combined tank, whose R_p and noise come from the same port.
 
