@@ -28,13 +28,13 @@ The plan was reviewed before design by reading the specification, the locked lim
 | R21 a 1% spare and a 20 MHz step cannot both hold | 20.5 to 20.7 MHz at ff_hot's band tops | medium | the step budget is below 21 MHz; the spread is lowered by a smaller swing | rows step_low and step_high on the coverage bench |
 | R22 device voltages at ff_hot | bit line b4 at 2.029 V at ff_hot, low band, code 31, from the tank's common mode at 2f0 and 4f0 through the switches' gate capacitance | high | keep every gate rail and body inside the supply | devices bench, row device_voltage: 1.84, 1.65 and 2.03 V at tt, ss_cold and ff_hot with the new start; the rails inside the supply are not built (signoff/pending, device_voltage) |
 | R23 coverage start stalls and moves band ends | ff, 85 C, 1.98 V, resistors low, capacitors high: step collapses to 1e-18 s at 451 ps; a band end reads 0.09% apart by the transient before it | high | every frequency and device transient starts from a reset circuit's operating point with 0.3 pC into core a's tank; a transient stops after a set count of time points and the bench fails | coverage, coverage_ends, devices, pushing and locking benches; row start_history (coverage's first code read again at its end: 0 at every corner); the stalled crossing copy stopped at 451 ps after 5000 points; coverage_ends at both mixed crossings (design notes, Simulation; signoff/pending, crossing rows) |
-| R24 residual misses with more samples | ff_hot, 30 samples: 11.33 to 12.07 MHz | high | count both edges of pre (1 MHz a count) and narrow the spread | RESIDUAL_R24 |
+| R24 residual misses with more samples | ff_hot, 30 samples: 11.33 to 12.07 MHz | high | count both edges of pre (1 MHz a count) and narrow the spread | model bench, rows residual (12 MHz) and residual_margin (11.5 MHz, 10 samples at each corner): 9.65, 8.73 and 11.11 MHz at tt, ss_cold and ff_hot with both edges counted; the narrower spread is left to the tail (signoff/pending, tail_supply) |
 | R25 the tail sets the phase noise | tail's AM-to-PM term about -110.6 dBc/Hz in the low band at tt | medium | quieten the tail at 1 MHz and lower df/dI | not built: signoff/pending, tail_noise |
 | R26 power-down logic from a hand-written parser | tools/netlist_spice.py against the routed logic's write_cdl | low | the powerdown bench takes the routed logic through write_cdl | not built: signoff/pending, powerdown_routed_logic |
 | R27 a new user waits without a sign | `make wake` silent for its whole run | low | the wake prints each step of the search; the README states the measured CPU time | not built: signoff/pending, wake_progress |
 | R28 a filtered tail gate drifts after calibration | bypass timed from en leaves the gate short; a 10 us supply ramp ends the bypass early | medium | a bypass from a copy of the diode that ends when the gate matches; a tail-bench settling row | not built: signoff/pending, tail_noise |
 | R29 a decoupled centre tap raises the 2f0 common mode | ct resonance near 2.0 to 2.3 GHz | medium | no capacitor at ct unless the tail's noise needs it; devices at ff_hot, code 31, with and without it | not built: signoff/pending, device_voltage and tail_noise |
-| R30 a both-edge count gated by one window stays even | one window synchroniser gives even counts, 2 MHz again | high | a window synchroniser for each edge of pre; the model counts floor(f·T_win/8 + φ) | RESIDUAL_R30 |
+| R30 a both-edge count gated by one window stays even | one window synchroniser gives even counts, 2 MHz again | high | a window synchroniser for each edge of pre; the model counts floor(f·T_win/8 + φ) | tests/test_cal_search.py (every window's reading equals the unit times the edges counted, at 30, 50 and 70% duty), tests/test_model_search.py (odd counts, 16 and 1 MHz units), the logic bench (row logic_bench) |
 | R31 the supply row fails on the output device alone | mirror output conductance 0.64 to 0.66 mA/V | medium | cascoded or long output, at most 0.3 mA/V | not built: signoff/pending, tail_supply |
 | R32 a clock gate on pre after its clock tree | root buffers toggle at 106 to 158 MHz while holding | low | the tree from the gate's output, pre unbuffered to the gate | not built: signoff/pending, logic_power_budget |
-| R33 one co-simulation gives two answers | search_high at ss_cold: code 0 in the wrong band in seven of eight runs | high | d_cosim's output record starts as uninitialised memory and drops a change equal to it: the bench-only wrapper primes every output before en and the benches hold the outputs off the pins until 20 ns; the logic never raises done while its recount says the wrong band | six runs of search_high at ss_cold with equal figures, one with the heap filled by the dropping pattern (design notes, Co-simulation; signoff/pending, cosim_output_record, tool); LOGIC_R33 |
+| R33 one co-simulation gives two answers | search_high at ss_cold: code 0 in the wrong band in seven of eight runs | high | d_cosim's output record starts as uninitialised memory and drops a change equal to it: the bench-only wrapper primes every output before en and the benches hold the outputs off the pins until 20 ns; the logic never raises done while its recount says the wrong band | six runs of search_high at ss_cold with equal figures, one with the heap filled by the dropping pattern (design notes, Co-simulation; signoff/pending, cosim_output_record, tool); the logic bench's four wakes with the oscillator held in the other band, tests/test_cal_search.py, and cal_smoke's held wake (rows stuck_band_done, stuck_band_pair, stuck_band_retries) |
