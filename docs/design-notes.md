@@ -28,6 +28,13 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **A collapsed step never erred.** ngspice's smallest step is 1e-11 of the largest (5e-23 s at 5 ps), and ITL5 is accepted but not implemented, so a step of 1e-18 s kept accepting points. Every frequency transient now stops after a set number of time points (`stop after`), after which the bench prints where it stopped and quits 1: 5000 at 5 ps (a normal run has 3217), 2500 at 10 ps (1418). A copy with the old start at that crossing stopped at 451 ps after 5000 points and 99 CPU-s. The crossings script bounds its swapped-passive runs by the bench's minutes as CPU seconds, for decks without a bound of their own.
 
+**The mixed crossings, started alike.** coverage_ends with the new start ended at both crossings where resistors and capacitors move apart (`python3 crossings/run.py --benches coverage_ends`, extracted core, 56 to 66 CPU-s a case). The 1% spare of the crossings' budget is missed at three ends, as before, and every band is bracketed in the bench's count:
+
+| crossing | low top (at least 1.90 GHz) | low bottom (at most 1.70) | high top (at least 2.52) | high bottom (at most 2.36) |
+|---|---|---|---|---|
+| fast, 85 C, 1.98 V, resistors low, capacitors high | 1.90043, 0.023% | 1.47284, 13.36% | 2.52521, 0.207% | 2.06657, 12.43% |
+| slow, -40 C, 1.62 V, resistors high, capacitors low | 2.10271, 10.67% | 1.69811, 0.111% | 2.77028, 9.93% | 2.33231, 1.17% |
+
 **The count does not see the on plates' rail recover.** At slow, -40 C, 1.62 V with resistors high and capacitors low, vlow falls from 0.183 to 0.064 V at start and returns with about 250 ns. The low band's code 30 rises from 1.6981 GHz at 8 ns to 1.7002 GHz at 1 us, past the 1.70 GHz limit that it meets by 0.11% in the coverage count. The kick's size (0.3 to 3 mA) does not change the dip, which comes from the oscillation's start. Holding the frequency within 0.01% by 20 ns needs a plate-bias rail that recovers faster; it is not built (signoff/pending).
 
 **5 ps steps read low by the trapezoidal rule's phase error.** Halving the step moves the frequency four times less each time: at tt, the low band's code 0 reads 2.00842, 2.00896 and 2.00909 GHz at 5, 2.5 and 1.25 ps, and the high band's code 0 2.66857, 2.66977 and 2.67007, from the operating-point start. So 5 ps reads 0.035 to 0.060% below the converged frequency. Band tops read conservative by that much, and band bottoms optimistic by 0.02 to 0.03%.
