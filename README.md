@@ -42,23 +42,23 @@ The core's layout (picture above, written by layout/core.py) holds both pairs as
 Every figure below comes from one whole sign-off run (`make test`) and is written into this page by tools/results.py from that run's values.csv. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). "extracted vinmode_core, rest schematic" marks a bench that simulates the drawn core's extraction inside the schematic rest of the analog top; tools/results.py reads that from the bench's deck, because values.csv says schematic for any bench that holds a block without a layout. "schematic" is a bench that does not hold the core, and "layout" the drawn core's own configuration. Rows still open are listed in `signoff/pending`.
 
 <!-- results: written by tools/results.py, do not edit by hand -->
-Written by tools/results.py from one run: commit f52b3ac, 2026-12-22 10:09 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
+Written by tools/results.py from one run: commit 7ca620f, 2026-12-22 23:10 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
 
 From `signoff/vinmode.toml`:
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| low_band_bottom: low band: the second-lowest code frequency, extracted core | at most 1.7 GHz | 1.576 | 1.675 | 1.493 | extracted vinmode_core, rest schematic |
+| low_band_bottom: low band: the second-lowest code frequency, extracted core | at most 1.7 GHz | 1.576 | 1.674 | 1.494 | extracted vinmode_core, rest schematic |
 | low_band_top: low band: the second-highest code frequency, extracted core | at least 1.9 GHz | 1.988 | 2.073 | 1.929 | extracted vinmode_core, rest schematic |
 | high_band_bottom: high band: the second-lowest code frequency, extracted core | at most 2.36 GHz | 2.201 | 2.33 | 2.082 | extracted vinmode_core, rest schematic |
-| high_band_top: high band: the second-highest code frequency, extracted core | at least 2.52 GHz | 2.648 | 2.761 | 2.551 | extracted vinmode_core, rest schematic |
+| high_band_top: high band: the second-highest code frequency, extracted core | at least 2.52 GHz | 2.648 | 2.76 | 2.551 | extracted vinmode_core, rest schematic |
 | startup_low: low band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.003 | 4.154 | 4.288 | extracted vinmode_core, rest schematic |
 | startup_high: high band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.774 | 5.02 | 4.868 | extracted vinmode_core, rest schematic |
 | polarity_low: low band: core-to-core phase away from the commanded 0 degrees (in-phase) | at most 15 deg | 0.02896 | 0.04589 | 0.02344 | extracted vinmode_core, rest schematic |
 | polarity_high: high band: core-to-core phase away from the commanded 180 degrees (antiphase) | at most 15 deg | 0.07203 | 0.09829 | 0.0397 | extracted vinmode_core, rest schematic |
-| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 2 | 0 | extracted vinmode_core, rest schematic |
+| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 0 | 1 | extracted vinmode_core, rest schematic |
 | search_high: high band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 1 | 1 | extracted vinmode_core, rest schematic |
-| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz | 10.65 | 8.989 | 11.97 | schematic |
+| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz | 9.652 | 8.731 | 11.11 | schematic |
 | model_agreement: model frequency at mid code against a transistor transient, worse band | at most 0.5 % | 0.1202 | 0.0774 | 0.1427 | schematic |
 | pn_low: low band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -109.4 | -108.1 | -110.7 | schematic |
 | pn_high: high band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -112.3 | -112.2 | -112.7 | schematic |
@@ -66,22 +66,27 @@ From `signoff/vinmode.toml`:
 | pn_high_stretch: stretch: high band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -112.3 | -112.2 | -112.7 | schematic |
 | pn_band_gap: stretch: phase-noise difference between the bands | at most 3 dB (stretch) | 2.858 | 4.102 | 1.916 | schematic |
 | power: supply power while running, worse band, on transistors: the analog top, with the logic's own power from its flow stated beside | at most 20 mW | 12.5 |  |  | extracted vinmode_core, rest schematic |
-| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.4984 | extracted vinmode_core, rest schematic |
+| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.5067 | extracted vinmode_core, rest schematic |
 | prescaler_fmax: highest input frequency at which the prescaler, driven through its input buffer, divides by exactly 16 | at least 2.7 GHz | 3.5 | 3.1 | 3.5 | schematic |
 | buffer_stability: phase margin of the input buffer's bias feedback loop | at least 45 deg | 70.42 | 69.12 | 76.06 | schematic |
 | wake: en pin to done, short window, high band, whole circuit on transistors with the logic co-simulated, from power-down | at most 6 us | 4.763 |  |  | extracted vinmode_core, rest schematic |
 | logic_bench: failed checks of the self-checking bench around the model | at most 0 count | 0 |  |  | configured |
 | logic_reset: outputs unknown after reset, in Icarus | at most 0 count | 0 |  |  | configured |
 | flow_violations: router violations after the kit's stock OpenROAD flow | at most 0 count | 0 |  |  | configured |
-| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.5979 |  |  | configured |
-| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1077 |  |  | configured |
+| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.4024 |  |  | configured |
+| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.0959 |  |  | configured |
 | band_after_en: band arriving 0.2 ns after en: the wrong pair closed at the end (0 or 1, plus 1 if the right one is open) | at most 0 count | 0 |  |  | configured |
 | break_before_make: both pairs closed at once at any time of the run | at most 0 count | 0 |  |  | configured |
-| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.84 | 1.653 | 2.029 | extracted vinmode_core, rest schematic |
-| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.93 |  | extracted vinmode_core, rest schematic |
-| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.57 |  | extracted vinmode_core, rest schematic |
-| step_low: largest step between two codes that bracket an in-band target, low band: the residual is at most half a step plus the full window's 2 MHz count | at most 21 MHz | 17.59 | 14.42 | 20.7 | extracted vinmode_core, rest schematic |
-| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.53 | 14.87 | 20.61 | extracted vinmode_core, rest schematic |
+| stuck_band_done: oscillator held in the low band's mode with the high band commanded: done raised at any time in the 7.5 us after en (0 or 1) | at most 0 count | 0 |  |  | configured |
+| stuck_band_pair: oscillator held in the low band's mode with the high band commanded: the even pair closed at any time (0 or 1) | at most 0 count | 0 |  |  | configured |
+| stuck_band_retries: oscillator held in the low band's mode with the high band commanded: times the odd pair was opened and closed again in the 7.5 us after en | at least 2 count | 10 |  |  | configured |
+| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.84 | 1.652 | 2.029 | extracted vinmode_core, rest schematic |
+| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.98 |  | extracted vinmode_core, rest schematic |
+| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.59 |  | extracted vinmode_core, rest schematic |
+| step_low: largest step between two codes that bracket an in-band target, low band: the residual is about half a step plus 0.5 MHz with the full window's 1 MHz count | at most 21 MHz | 17.64 | 14.47 | 20.72 | extracted vinmode_core, rest schematic |
+| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.53 | 14.84 | 20.61 | extracted vinmode_core, rest schematic |
+| residual_margin: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model, with 0.5 MHz kept inside the 12 MHz limit | at most 11.5 MHz | 9.652 | 8.731 | 11.11 | schematic |
+| start_history: the coverage run's first code (low band, code 0) read again at its end, after every other code: the difference | at most 0.01 % | 0 | 0 | 0 | extracted vinmode_core, rest schematic |
 
 From `signoff/vinmode_core.toml`:
 
@@ -110,28 +115,28 @@ The tests: the pytest suite, then the whole sign-off of each configuration in `s
 
 ## CPU time of the benches
 
-Measured in the whole `.ci/run` on a clean clone of commit f52b3ac on this machine (8 cores), one ngspice thread a run, from the first and last file of each run's folder. The flow runs OpenROAD on more than one thread, so its folder time (119 s) is below its CPU time (about 200 s, from `/usr/bin/time` of a `signoff sim` run). CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
+Measured in the whole `.ci/run` on a clean clone of commit 7ca620f on this machine (8 cores), one ngspice thread a run, from the first and last file of each run's folder. Runs shared the machine with up to seven others, so these folder times are at or above each run's CPU time. The flow runs OpenROAD on two threads, so its CPU time is above its folder time (about 3 CPU-minutes in a `signoff sim` run). CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
 
 | bench | runs in `signoff run` | time a run | in all |
 |---|---|---|---|
-| search_high | 3 corners | 11.0 to 14.3 min | 39.2 min |
-| search_low | 3 corners | 12.1 to 13.3 min | 37.6 min |
-| coverage | 3 corners | 6.2 to 6.4 min | 18.8 min |
-| model | 3 corners x 10 samples | 17 to 30 s | 10.5 min |
-| startup | 3 corners x 10 seeds | 13 to 18 s | 7.4 min |
-| model_agree | 3 corners | 53 to 54 s | 2.7 min |
-| flow | once | 119 s | 2.0 min |
-| prescaler | 3 corners | 28 to 29 s | 1.4 min |
-| devices | 3 corners | 23 to 24 s | 1.2 min |
-| phase_noise | 3 corners | 19 to 21 s | 1.0 min |
-| powerdown | ff_hot | 40 s | 0.7 min |
+| search_high | 3 corners | 12.5 to 15.5 min | 43.1 min |
+| search_low | 3 corners | 13.4 to 14.4 min | 41.7 min |
+| coverage | 3 corners | 7.2 to 7.4 min | 22.0 min |
+| model | 3 corners x 10 samples | 17 to 29 s | 10.6 min |
+| startup | 3 corners x 10 seeds | 14 to 23 s | 9.1 min |
+| model_agree | 3 corners | 58 to 68 s | 3.2 min |
+| flow | once | 126 s | 2.1 min |
+| prescaler | 3 corners | 27 to 30 s | 1.4 min |
+| phase_noise | 3 corners | 20 to 23 s | 1.1 min |
+| devices | 3 corners | 20 to 21 s | 1.0 min |
+| powerdown | ff_hot | 45 s | 0.8 min |
+| logic | once | 36 s | 0.6 min |
 | locking | ss_cold | 32 s | 0.5 min |
-| logic | once | 25 s | 0.4 min |
-| power | tt | 18 s | 0.3 min |
-| cal_smoke | tt | 2 s | |
+| power | tt | 21 s | 0.4 min |
+| cal_smoke | tt | 3 s | |
 | buffer | 3 corners | under 1 s | |
 
-The whole `.ci/run` took 126 CPU-minutes (7456 s user, 91 s system) and 22.0 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite, the Verilator build, the layout, the logic's synthesis, both configurations and their four planted faults). On 2 cores this is about 65 minutes by arithmetic; that was not run.
+The whole `.ci/run` took 142 CPU-minutes (8459 s user, 93 s system) and 24.5 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite, the Verilator build, the layout, the logic's synthesis, both configurations and their four planted faults). On 2 cores this is about 72 minutes by arithmetic; that was not run. The search benches' single runs alone on a quiet machine took 643 to 682 CPU-seconds at ss_cold (`signoff sim`, design notes, Co-simulation).
 
 ## Files
 
