@@ -64,7 +64,7 @@ BUDGETS = [
 ]
 STATED_AT_ONE_CORNER = {("tail", "i_ma"), ("lobuf", "idd_ma")}
 
-# the sign-off command's own limit on a run, as wall-clock minutes, where the bench gives none
+# the limit, in minutes, of a swapped-passive run whose bench gives no minutes of its own
 DEFAULT_MINUTES = 30
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
