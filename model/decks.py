@@ -258,14 +258,31 @@ def noise_deck(title, header, netlist):
     return deck_head(title, header, netlist) + IP + COIL + TAIL + control(lines)
 
 
+# the swing deck's lone tail on a supply of its own, so that vsupply carries
+# the ip's current alone. The noise deck keeps the shared supply because a
+# second source there moves its operating point, and Q_L, by about 0.01%
+TAIL_APART = "vsupply_tail vdd_tail 0 {vdd}\n" + TAIL.replace("xtailn vdd 0", "xtailn vdd_tail 0")
+
+
 def swing_deck(title, header, netlist, label, band, code, step_s, stop_s, extra_a):
-    """A transient with extra_a more current into the centre tap: frequency, and the swing over its last window."""
+    """A transient with extra_a more current into the centre tap: frequency, and
+    the swing and the supply's mean current over its last window."""
     lines = band_lines(band) + [f"alter itail_step dc = {extra_a:.6g}"]
     lines += transient_lines(label, band, code, step_s, stop_s)
+    lines[lines.index("save xdut.ap xdut.an")] = "save xdut.ap xdut.an i(vsupply)"
     at = lines.index("destroy all")
     lines[at:at] = [
         "let late = vdiff*(time ge r2)",
         "let swing = vecmax(abs(late))",
         f"echo \"{label}_vpk = $&swing\"",
+        "* supply current, trapezoidal mean from r2 to the end",
+        "let n = length(time)",
+        "let dt = time[1,n-1] - time[0,n-2]",
+        "let isup = -i(vsupply)",
+        "let imid = (isup[1,n-1] + isup[0,n-2])/2",
+        "let inside = time[0,n-2] ge r2",
+        "let idd = mean(imid*dt*inside)/mean(dt*inside)",
+        f"echo \"{label}_idd = $&idd\"",
+        f"echo \"{label}_vdd = $&vsup\"",
     ]
-    return deck_head(title, header, netlist) + IP + COIL + TAIL + control(lines)
+    return deck_head(title, header, netlist) + IP + COIL + TAIL_APART + control(lines)

@@ -2,6 +2,7 @@
 
 L(df) = 10 log10(2 F k T / P_s (f0 / (2 Q_L df))^2)     the tank's own noise
 L_tail(df) = 10 log10(S_f / (2 df^2)),  S_f = (df0/dI_tail)^2 i_n,tail^2
+FoM = L(df) - 20 log10(f0 / df) + 10 log10(P / 1 mW)     P the supply's power
 
 The Leeson term holds the tank's loss and the pairs' noise (F from .noise),
 with the locked pair's combined power and Q_L. The tail term holds the tail
@@ -37,3 +38,14 @@ def tail_dbc(sensitivity_hz_per_a, current_noise_a_rthz, offset_hz):
 def combine_dbc(*terms):
     """Uncorrelated terms add in power."""
     return 10.0 * math.log10(sum(10.0 ** (term / 10.0) for term in terms))
+
+
+def fom_dbc(phase_noise_dbc, f0_hz, power_w, offset_hz=1e6):
+    """The oscillator's figure of merit at the offset, with P its whole supply power."""
+    for name, value in (("phase noise", phase_noise_dbc), ("f0", f0_hz), ("power", power_w), ("offset", offset_hz)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, not {value!r}")
+    for name, value in (("f0", f0_hz), ("power", power_w), ("offset", offset_hz)):
+        if value <= 0:
+            raise ValueError(f"{name} must be positive, not {value!r}")
+    return phase_noise_dbc - 20.0 * math.log10(f0_hz / offset_hz) + 10.0 * math.log10(power_w / 1e-3)

@@ -12,6 +12,10 @@ Not a phase-noise simulation: ngspice has no periodic noise analysis. Terms:
   from the tail's .noise at 1 MHz into its centre tap held at the running
   rest, and df/dI_tail from transients with 5% of the tail's current added
   and taken away at the centre tap.
+- the figure of merit, FoM = L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW),
+  of the combined estimate, with P the whole ip's supply power: the supply
+  voltage times the mean supply current of the same two transients over the
+  swing's window.
 Left out: flicker up-conversion in the pairs, the buffers' and prescaler's
 noise, and the supply's.
 """
@@ -21,7 +25,7 @@ import os
 import sys
 
 from . import decks, spice
-from .leeson import BOLTZMANN, combine_dbc, leeson_dbc, tail_dbc
+from .leeson import BOLTZMANN, combine_dbc, fom_dbc, leeson_dbc, tail_dbc
 from .tank import aitken
 
 OFFSET_HZ = 1e6
@@ -36,7 +40,8 @@ def transient(folder, header, netlist, band, fr, extra_a, name):
                             stop, extra_a)
     figures, _ = spice.run(folder, name, deck)
     windows = [figures[f"{name}_w{index}"] for index in (1, 2, 3)]
-    return aitken(*windows, name), figures[f"{name}_vpk"]
+    supply_w = figures[f"{name}_vdd"] * figures[f"{name}_idd"]
+    return aitken(*windows, name), figures[f"{name}_vpk"], supply_w
 
 
 def band_estimate(folder, header, netlist, figures, band, kelvin):
@@ -54,17 +59,19 @@ def band_estimate(folder, header, netlist, figures, band, kelvin):
     resistance = 1.0 / conductance
     q_loaded = fr / 2.0 * slope / conductance
     noise_factor = density ** 2 * resistance / (4.0 * BOLTZMANN * kelvin)
-    f_up, swing_up = transient(folder, header, netlist, band, fr, SHARE * current, f"pn_b{band}_up")
-    f_down, swing_down = transient(folder, header, netlist, band, fr, -SHARE * current, f"pn_b{band}_down")
+    f_up, swing_up, supply_up = transient(folder, header, netlist, band, fr, SHARE * current, f"pn_b{band}_up")
+    f_down, swing_down, supply_down = transient(folder, header, netlist, band, fr, -SHARE * current, f"pn_b{band}_down")
     sensitivity = (f_up - f_down) / (2.0 * SHARE * current)
 
     # the two runs' mean stands for the nominal one, to second order in the 5%
     f0 = (f_up + f_down) / 2.0
     swing = (swing_up + swing_down) / 2.0
     power = swing ** 2 / (2.0 * resistance)
+    supply = (supply_up + supply_down) / 2.0
 
     tank = leeson_dbc(noise_factor, kelvin, power, f0, q_loaded, OFFSET_HZ)
     tail = tail_dbc(sensitivity, tail_noise, OFFSET_HZ)
+    combined = combine_dbc(tank, tail)
     return {
         "f0_ghz": f0 / 1e9,
         "ql": q_loaded,
@@ -77,7 +84,9 @@ def band_estimate(folder, header, netlist, figures, band, kelvin):
         "dfdi_mhz_per_ma": sensitivity / 1e9,
         "leeson_dbc": tank,
         "tail_dbc": tail,
-        "dbc": combine_dbc(tank, tail),
+        "dbc": combined,
+        "power_mw": supply * 1e3,
+        "fom_dbc": fom_dbc(combined, f0, supply, OFFSET_HZ),
     }
 
 

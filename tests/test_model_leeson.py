@@ -1,6 +1,6 @@
 import pytest
 
-from model.leeson import combine_dbc, leeson_dbc, tail_dbc
+from model.leeson import combine_dbc, fom_dbc, leeson_dbc, tail_dbc
 
 
 def test_textbook_leeson():
@@ -45,3 +45,26 @@ def test_tail_rejects_bad_inputs():
         tail_dbc(1.1e10, 0.0, 1e6)
     with pytest.raises(ValueError):
         tail_dbc(float("inf"), 0.26e-9, 1e6)
+
+
+def test_figure_of_merit():
+    # -110 dBc/Hz at 1.8 GHz and 10 mW: -110 - 20 log10(1800) + 10 log10(10) = -165.105
+    assert fom_dbc(-110.0, 1.8e9, 10e-3) == pytest.approx(-165.105, abs=1e-3)
+    # twice the power is 3.01 dB worse, and a better phase noise a better figure
+    assert fom_dbc(-110.0, 1.8e9, 20e-3) == pytest.approx(-162.095, abs=1e-3)
+    assert fom_dbc(-111.0, 1.8e9, 10e-3) == pytest.approx(-166.105, abs=1e-3)
+    # at 1 GHz, 1 mW and a 100 kHz offset only the frequency term is left
+    assert fom_dbc(-100.0, 1e9, 1e-3, offset_hz=1e5) == pytest.approx(-180.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("args", [
+    (-110.0, 1.8e9, 0.0),
+    (-110.0, 1.8e9, -10e-3),
+    (-110.0, 0.0, 10e-3),
+    (float("nan"), 1.8e9, 10e-3),
+    (-110.0, float("nan"), 10e-3),
+    (-110.0, 1.8e9, float("inf")),
+])
+def test_figure_of_merit_rejects_bad_inputs(args):
+    with pytest.raises(ValueError):
+        fom_dbc(*args)

@@ -32,4 +32,6 @@ The model bench searches every 1 MHz target of both bands (1700 to 1900 and 2360
 | i_n,tail | .noise of the tail alone at 1 MHz, its centre tap held at the running rest voltage |
 | df0/dI_tail | two transients with 5% of the tail's current added and taken away at the centre tap |
 
+The bench also prints the figure of merit, FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) (`model.leeson.fom_dbc`), where P is the supply power of the whole ip, vsupply's voltage times its mean current from crossing 10 to the end of the two transients.
+
 It is an estimate, not a phase-noise simulation: ngspice has no periodic noise analysis. It leaves out flicker up-conversion in the pairs, the buffers', prescaler's and supply's noise, and the running pairs' own output conductance, so Q_L reads high.
