@@ -42,7 +42,7 @@ The core's layout (picture above, written by layout/core.py) holds both pairs as
 Every figure below comes from one whole sign-off run (`make test`) and is written into this page by tools/results.py from that run's values.csv. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors high). "extracted vinmode_core, rest schematic" marks a bench that simulates the drawn core's extraction inside the schematic rest of the analog top; tools/results.py reads that from the bench's deck, because values.csv says schematic for any bench that holds a block without a layout. "schematic" is a bench that does not hold the core, and "layout" the drawn core's own configuration. Rows still open are listed in `signoff/pending`.
 
 <!-- results: written by tools/results.py, do not edit by hand -->
-Written by tools/results.py from one run: commit 7ca620f, 2026-12-22 23:10 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
+Written by tools/results.py from one run: commit 2406b88, 2026-12-23 03:47 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held.
 
 From `signoff/vinmode.toml`:
 
@@ -115,28 +115,28 @@ The tests: the pytest suite, then the whole sign-off of each configuration in `s
 
 ## CPU time of the benches
 
-Measured in the whole `.ci/run` on a clean clone of commit 7ca620f on this machine (8 cores), one ngspice thread a run, from the first and last file of each run's folder. Runs shared the machine with up to seven others, so these folder times are at or above each run's CPU time. The flow runs OpenROAD on two threads, so its CPU time is above its folder time (about 3 CPU-minutes in a `signoff sim` run). CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
+Measured in the whole `.ci/run` on a clean clone of commit 2406b88 on this machine (8 cores), one ngspice thread a run, from the first and last file of each run's folder. Runs shared the machine with up to seven others, so these folder times are at or above each run's CPU time. The flow runs OpenROAD on two threads, so its CPU time is above its folder time (about 3 CPU-minutes in a `signoff sim` run). CI runs on the developer's machine, which may have only 2 cores; the sign-off's budget is 180 CPU-minutes.
 
 | bench | runs in `signoff run` | time a run | in all |
 |---|---|---|---|
-| search_high | 3 corners | 12.5 to 15.5 min | 43.1 min |
-| search_low | 3 corners | 13.4 to 14.4 min | 41.7 min |
-| coverage | 3 corners | 7.2 to 7.4 min | 22.0 min |
-| model | 3 corners x 10 samples | 17 to 29 s | 10.6 min |
-| startup | 3 corners x 10 seeds | 14 to 23 s | 9.1 min |
-| model_agree | 3 corners | 58 to 68 s | 3.2 min |
-| flow | once | 126 s | 2.1 min |
-| prescaler | 3 corners | 27 to 30 s | 1.4 min |
-| phase_noise | 3 corners | 20 to 23 s | 1.1 min |
-| devices | 3 corners | 20 to 21 s | 1.0 min |
-| powerdown | ff_hot | 45 s | 0.8 min |
-| logic | once | 36 s | 0.6 min |
-| locking | ss_cold | 32 s | 0.5 min |
-| power | tt | 21 s | 0.4 min |
+| search_high | 3 corners | 10.3 to 13.8 min | 36.7 min |
+| search_low | 3 corners | 10.9 to 12.0 min | 34.1 min |
+| coverage | 3 corners | 5.8 to 5.9 min | 17.7 min |
+| model | 3 corners x 10 samples | 14 to 27 s | 9.1 min |
+| startup | 3 corners x 10 seeds | 13 to 19 s | 7.5 min |
+| model_agree | 3 corners | 48 to 51 s | 2.5 min |
+| flow | once | 114 s | 1.9 min |
+| prescaler | 3 corners | 29 to 32 s | 1.5 min |
+| phase_noise | 3 corners | 17 to 21 s | 1.0 min |
+| devices | 3 corners | 20 s | 1.0 min |
+| powerdown | ff_hot | 47 s | 0.8 min |
+| logic | once | 35 s | 0.6 min |
+| locking | ss_cold | 30 s | 0.5 min |
+| power | tt | 20 s | 0.3 min |
 | cal_smoke | tt | 3 s | |
 | buffer | 3 corners | under 1 s | |
 
-The whole `.ci/run` took 142 CPU-minutes (8459 s user, 93 s system) and 24.5 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite, the Verilator build, the layout, the logic's synthesis, both configurations and their four planted faults). On 2 cores this is about 72 minutes by arithmetic; that was not run. The search benches' single runs alone on a quiet machine took 643 to 682 CPU-seconds at ss_cold (`signoff sim`, design notes, Co-simulation).
+The whole `.ci/run` took 119 CPU-minutes (7069 s user, 86 s system) and 21.3 minutes on 8 cores (`time` of `.ci/run`, with the pytest suite, the Verilator build, the layout, the logic's synthesis, both configurations and their four planted faults). On 2 cores this is about 60 minutes by arithmetic; that was not run. The block benches that no row reads (tail, pushing, gm and the others) do not run in `signoff run`; one `signoff sim` run of the tail bench at ss_cold took 4.8 CPU-seconds.
 
 ## Files
 

@@ -77,9 +77,9 @@ The rest of this section records a filtered, supply-independent tail that was bu
 
 **The 1 Ohm current sense rang under the trapezoidal rule.** The current across the bench's 1 Ohm sense alternated by 0.5% from one time point to the next in a 20 us run, which hid the settling. Gear integration removed it.
 
-**Longer mirror devices did not bring the supply move within 5%.** In the candidate the reference itself moves 0.5 to 1% over the supply range, but the PMOS branch that feeds the NMOS diode (+3.2%), the NMOS mirror (+3.2%) and the output (+2.5%) add to 9 to 12% by channel-length modulation. Lengths of 4 and 8 um for the first two gave 6.4 to 7.5%. Taking the filter's master from the reference's own PMOS diode removes both stages, but the filter's capacitance then joined the reference loop and the current was still 12% off at 1 us at ff_hot. A cascode on the NMOS mirror has no room at ss_cold, where the diode node sits at 0.44 V. A cascoded PMOS branch is the next step; it is not built.
+**Longer mirror devices did not bring the supply move within 5%.** In the candidate the reference itself moves 0.5 to 1% over the supply range, but the PMOS branch that feeds the NMOS diode (+3.2%), the NMOS mirror (+3.2%) and the output (+2.5%) add to 9 to 12% by channel-length modulation. Lengths of 4 and 8 um for the first two gave 6.4 to 7.5%. Taking the filter's master from the reference's own PMOS diode removes both stages, but the filter's capacitance then joined the reference loop and the current was still 12% off at 1 us at ff_hot. A cascode on the NMOS mirror has no room at ss_cold, where the diode node sits at 0.44 V. A cascode on the PMOS branch, its gate from a long PMOS diode, lowered that branch's share from 3.2 to 1.7% at tt, and the whole move stayed at 7 to 9.5%, so each of the three stages needs its share below about 1.5%. That is not built.
 
-**The start-up bench cannot judge a filtered tail.** The start-up bench records 35 ns and takes the last 6 ns as the settled envelope. The candidate's current is still 20 to 250% high at 35 ns, so that envelope would not be settled. A longer record costs about ten times the bench's 9 CPU-minutes, which the sign-off's 180 CPU-minutes cannot hold; a faster first phase or a bench that starts from a settled tail is needed first.
+**The start-up bench cannot judge a filtered tail.** The start-up bench records 35 ns, takes the last fifth of it as the settled envelope, and fails when the envelope moves more than 5% there. The candidate's current is still 90% high at tt and 250% high at ff_hot at 35 ns, so the bench would fail or time a start-up against an envelope that is not settled. A longer record costs about ten times the bench's 9 CPU-minutes, which the sign-off's 180 CPU-minutes cannot hold; a faster first phase or a bench that starts from a settled tail is needed first.
 
 ## Buffer and prescaler
 
