@@ -53,7 +53,7 @@ set devices = ( $devices polsw xpol.xne1 ap even_on bp vss polsw xpol.xpe1 ap ev
 set devices = ( $devices polsw xpol.xne2 an even_on bn vss polsw xpol.xpe2 an even_off bn vdd )
 set devices = ( $devices polsw xpol.xno1 ap odd_on bn vss polsw xpol.xpo1 ap odd_off bn vdd )
 set devices = ( $devices polsw xpol.xno2 an odd_on bp vss polsw xpol.xpo2 an odd_off bp vdd )
-set devices = ( $devices bias xbias.xfe foot even_on vss vss bias xbias.xfo foot odd_on vss vss )
+set devices = ( $devices bias xbias.xfe mid even_on vlow vss bias xbias.xfo mid odd_on vlow vss )
 set devices = ( $devices bank xbanka.xin0 abb0 b0 vlow vss bank xbanka.xip0 abb0 b0 vbias vdd bank xbanka.xu0.xsw ax0 b0 ay0 vss )
 set devices = ( $devices bank xbanka.xin1 abb1 b1 vlow vss bank xbanka.xip1 abb1 b1 vbias vdd bank xbanka.xu1a.xsw ax0 b1 ay0 vss )
 set devices = ( $devices bank xbanka.xin2 abb2 b2 vlow vss bank xbanka.xip2 abb2 b2 vbias vdd bank xbanka.xu2a.xsw ax0 b2 ay0 vss )
@@ -89,7 +89,7 @@ foreach band 0 1
     * save list and the bound on time points
     reset
     save vdd xdut.ap xdut.an xdut.bp xdut.bn even_on odd_on b0 b1 b2 b3 b4
-    save {$c}.xpol{$s}even_off {$c}.xpol{$s}odd_off {$c}.vbias {$c}.vlow {$c}.xbias{$s}foot
+    save {$c}.xpol{$s}even_off {$c}.xpol{$s}odd_off {$c}.vbias {$c}.vlow {$c}.xbias{$s}mid
     save {$c}.xbanka{$s}bb0 {$c}.xbanka{$s}bb1 {$c}.xbanka{$s}bb2 {$c}.xbanka{$s}bb3 {$c}.xbanka{$s}bb4
     save {$c}.xbankb{$s}bb0 {$c}.xbankb{$s}bb1 {$c}.xbankb{$s}bb2 {$c}.xbankb{$s}bb3 {$c}.xbankb{$s}bb4
     save {$c}.xbanka{$s}xu0{$s}x {$c}.xbanka{$s}xu0{$s}y {$c}.xbankb{$s}xu0{$s}x {$c}.xbankb{$s}xu0{$s}y
@@ -134,7 +134,7 @@ foreach band 0 1
     let odd_off = v({$c}.xpol{$s}odd_off)
     let vbias = v({$c}.vbias)
     let vlow = v({$c}.vlow)
-    let foot = v({$c}.xbias{$s}foot)
+    let mid = v({$c}.xbias{$s}mid)
     foreach bit $bits
       let abb{$bit} = v({$c}.xbanka{$s}bb{$bit})
       let bbb{$bit} = v({$c}.xbankb{$s}bb{$bit})

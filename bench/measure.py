@@ -105,8 +105,8 @@ def envelope(t, v):
     return np.array(times), np.array(peaks)
 
 
-def envelope_t90(t, v, t0, settle_fraction=0.2):
-    """Time from t0 after which the envelope of |v| stays at or above 90% of settled."""
+def settled_envelope(t, v, settle_fraction=0.2):
+    """Mean envelope of |v| over the record's last fraction, which must be flat within 5%."""
     times, peaks = envelope(t, v)
     window_start = t[-1] - settle_fraction * (t[-1] - t[0])
     tail = peaks[times >= window_start]
@@ -116,6 +116,24 @@ def envelope_t90(t, v, t0, settle_fraction=0.2):
     spread = (tail.max() - tail.min()) / settled
     if spread > 0.05:
         raise MeasureError(f"envelope not settled: it moves {100 * spread:.1f}% in the settling window")
+    return settled
+
+
+def envelope_t90(t, v, t0, settled=None, settle_fraction=0.2, agree=0.03):
+    """Time from t0 after which the envelope of |v| stays at or above 90% of settled.
+
+    settled is the amplitude of a separate settled run; the record's own end must then agree
+    with it within agree, or the record is too short to judge. Without it the record's end
+    stands in for the settled amplitude."""
+    times, peaks = envelope(t, v)
+    window_start = t[-1] - settle_fraction * (t[-1] - t[0])
+    end = peaks[times >= window_start]
+    if settled is not None and len(end) and abs(end.mean() - settled) > agree * settled:
+        raise MeasureError(f"the record ends at {100 * end.mean() / settled:.1f}% of the settled "
+                           f"amplitude, not within {100 * agree:.0f}%: too short to judge")
+    end_level = settled_envelope(t, v, settle_fraction)
+    if settled is None:
+        settled = end_level
 
     threshold = 0.9 * settled
     low = np.flatnonzero(peaks < threshold)
@@ -198,7 +216,7 @@ def differential(vectors, count, path):
 def startup(arguments):
     time, vectors = read_vectors(arguments.file, arguments.layout)
     va, vb = differential(vectors, 4, arguments.file)
-    t90 = envelope_t90(time, va, arguments.t0, arguments.settle_fraction)
+    t90 = envelope_t90(time, va, arguments.t0, settle_fraction=arguments.settle_fraction)
     error = phase_error_deg(phase_deg(time, va, vb, arguments.cycles), arguments.commanded)
     return {"t90_ns": 1e9 * t90, "phase_err_deg": error}
 

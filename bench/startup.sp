@@ -3,8 +3,10 @@ startup: en pin to 90% of the settled tank envelope and core-to-core phase, both
 
 vsupply vdd 0 {vdd}
 
-* en and the commanded pair rise together at 5 ns through 1 kohm, 50 ps edges;
-* the tank settles within about 10 ns of en, so 30 ns of record leave a settled last 6 ns
+* en and the commanded pair rise together at 5 ns through 1 kohm, 50 ps edges, as the logic
+* drives them from power-down. the plate-bias rails start from their power-down rest, so the
+* wake records 200 ns, and a separate run of the same code from the enabled operating point
+* gives the settled amplitude that the wake's envelope is judged against
 ven en_source 0 dc {vdd} pwl(0 0 5n 0 5.05n {vdd})
 ren en_source en 1k
 veven even_source 0 dc {vdd} pwl(0 0 5n 0 5.05n {vdd})
@@ -34,11 +36,17 @@ cpre pre_in 0 5f
 * samples held 100 ps (breakpoints every 100 ps; 10 ps samples cost twice the cpu) scale
 * by the gain that the .noise run sets: sigma = i_n / sqrt(2 ts) / sinc(pi f0 ts), i_n the
 * differential noise current density that .noise refers to the tank at the enabled
-* operating point (tt: about 45 pa/rthz low band, so sigma about 5 ua)
+* operating point (tt: about 31 pa/rthz low band, so sigma about 2.3 ua)
 vrandom_a random_a 0 dc 0 trrandom(2 100p 3.3p 1 0)
 vrandom_b random_b 0 dc 0 trrandom(2 100p 3.3p 1 0)
 gkick_a xdut.ap xdut.an random_a 0 0
 gkick_b xdut.bp xdut.bn random_b 0 0
+
+* reference run only: a 0.2 ns pulse across both tanks in the commanded polarity starts the
+* oscillation at once from the enabled operating point
+vpulse pulse 0 dc 0 pulse(0 1 1n 20p 20p 200p 1)
+gpulse_a xdut.ap xdut.an pulse 0 0
+gpulse_b xdut.bp xdut.bn pulse 0 0
 
 * noise probe across core a, open in the transient
 iprobe xdut.an xdut.ap dc 0 ac 1
@@ -54,6 +62,7 @@ let hold = 100e-12
 let f0 = vector(2)
 let f0[0] = 1.79e9
 let f0[1] = 2.43e9
+let record = 200e-9
 let band = 0
 while band < 2
   * operating point with en and the pair closed (dc values), noise referred to the tank
@@ -70,10 +79,41 @@ while band < 2
   alter @gkick_a[gain] = sigma
   alter @gkick_b[gain] = sigma
   destroy all
+
   * klu is much faster in the transient, and breaks .noise
   option klu
+
+  * settled reference: the same code from the enabled operating point, rails at rest
+  alter @ven[pwl] = [ 0 $&vsup 5n $&vsup ]
+  if band = 0
+    alter @veven[pwl] = [ 0 $&vsup 5n $&vsup ]
+    alter @gpulse_b[gain] = 1m
+  else
+    alter @vodd[pwl] = [ 0 $&vsup 5n $&vsup ]
+    alter @gpulse_b[gain] = -1m
+  end
+  alter @gpulse_a[gain] = 1m
+  save xdut.ap xdut.an
+  tran 20p 40n
+  if band = 0
+    wrdata startup_low_settled.txt v(xdut.ap) v(xdut.an)
+  else
+    wrdata startup_high_settled.txt v(xdut.ap) v(xdut.an)
+  end
+  destroy all
+  delete all
+  alter @gpulse_a[gain] = 0
+  alter @gpulse_b[gain] = 0
+
+  * wake from power-down
+  alter @ven[pwl] = [ 0 0 5n 0 5.05n $&vsup ]
+  if band = 0
+    alter @veven[pwl] = [ 0 0 5n 0 5.05n $&vsup ]
+  else
+    alter @vodd[pwl] = [ 0 0 5n 0 5.05n $&vsup ]
+  end
   save en xdut.ap xdut.an xdut.bp xdut.bn
-  tran 20p 35n
+  tran 20p $&record
   let rows = length(time)
   echo "band $&band: $&rows time points"
   if band = 0
@@ -84,6 +124,7 @@ while band < 2
   destroy all
   delete all
   option sparse
+
   * high band: odd pair with en, even pair open
   alter veven dc = 0
   alter @veven[pwl] = [ 0 0 5n 0 5.05n 0 ]

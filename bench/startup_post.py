@@ -2,22 +2,26 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 COMMANDED = {"low": 0.0, "high": 180.0}
 
 
-def figures(path, commanded):
+def settled_amplitude(path):
+    """Envelope of ap - an at the end of the run started from the enabled operating point."""
+    time, (ap, an) = measure.read_vectors(path)
+    return measure.settled_envelope(time, ap - an)
+
+
+def figures(path, settled, commanded):
     time, (enable, ap, an, bp, bn) = measure.read_vectors(path)
     # en pin 50% crossing, half its settled high level
     edges = measure.crossings(time, enable, 0.5 * enable[-1], "rise")
     if len(edges) == 0:
         raise measure.MeasureError(f"{path}: en never rises")
     core_a, core_b = ap - an, bp - bn
-    t90 = measure.envelope_t90(time, core_a, edges[0])
+    t90 = measure.envelope_t90(time, core_a, edges[0], settled=settled)
     phase = measure.phase_deg(time, core_a, core_b, cycles=20)
     return 1e9 * t90, measure.phase_error_deg(phase, commanded)
 
@@ -27,8 +31,13 @@ def main():
     lines = []
     try:
         for band, commanded in COMMANDED.items():
-            t90, error = figures(os.path.join(folder, f"startup_{band}.txt"), commanded)
-            lines += [f"{band}_t90_ns = {t90:.4g}", f"{band}_phase_err_deg = {error:.4g}"]
+            settled = settled_amplitude(os.path.join(folder, f"startup_{band}_settled.txt"))
+            try:
+                t90, error = figures(os.path.join(folder, f"startup_{band}.txt"), settled, commanded)
+            except measure.MeasureError as failure:
+                raise measure.MeasureError(f"{band} band: {failure}") from None
+            lines += [f"{band}_t90_ns = {t90:.4g}", f"{band}_phase_err_deg = {error:.4g}",
+                      f"{band}_settled_v = {settled:.4g}"]
     except (measure.MeasureError, OSError) as error:
         print(f"startup_post.py: error: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,8 @@ os.chdir(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))   # the pr
 # ---- sizes named after the schematic's devices (um) ----
 UNIT_MIM_W = 3.82         # vinmode_bank_unit xcp, xcn: w = l
 SW_W, SW_NF = 8.0, 2      # vinmode_bank_unit xsw
-RB_W, RB_L = 0.35, 45.0   # bank unit xrx, xry and platebias xr*: res_high_po
+RB_W, RB_L = 0.35, 45.0   # bank unit xrx, xry: res_high_po
+PB_R_L = 10.0             # vinmode_platebias xrt*, xrb*: res_high_po, w as RB_W
 GM_W, GM_L, GM_NF = 180.0, 0.15, 36    # vinmode_gm xm1, xm2 (each; drawn as two rows of 18 + 18)
 TG_W, TG_NF = 40.0, 10    # vinmode_polsw xne*, xno* (l 0.15), xpe*, xpo* (l 0.35)
 TGN_L, TGP_L = 0.15, 0.35
@@ -31,7 +32,7 @@ DEC_MIM_W = 20.0          # vinmode_polsw xdeon, xdeoff, xdoon, xdooff
 INV_N_W, INV_P_W = 0.5, 1.0    # vinmode_bank xin*, xip*
 CINV_N_W, CINV_N_NF = 8.0, 2   # vinmode_polsw xie, xio
 CINV_P_W, CINV_P_NF = 16.0, 4  # vinmode_polsw xpe, xpo
-FOOT_W = 1.0              # vinmode_platebias xfe, xfo
+DIV_SW_W = 1.0            # vinmode_platebias xfe, xfo
 TRUNK_W = 4.0             # met5 tank trunk width
 
 GDS = "build/gds/vinmode_core.gds"
@@ -377,7 +378,7 @@ def gm_cell():
 gm, GMX, GMH, GMS = gm_cell()             # GMH: top of the top strap above the lower diffusion
 
 
-# ======================= polarity switches, complements, footers =======================
+# ======================= polarity switches, complements, divider switches =======================
 def tg_dev(name, kind, wf, l, nf):
     """One polarity-switch transistor: strips alternate L (even) and R (odd) nets; met2 strap L
     over the upper half, R over the lower half; gate bar at the bottom; a tap strip above
@@ -716,10 +717,10 @@ for b, u in ((0, "xu0"), (1, "xu1a"), (2, "xu2a"), (3, "xu3_0"), (4, "xu4_0")):
         top.shapes(L["m1t"]).insert(db.Text("xbanka_%s_%s" % (u, node), xy))
 
 # ---- axis, under the bus: complement inverters (their PMOS reach up under the bus lines) and
-# footers; under the bottom vss rail a row of MIMs on one met3 plate joined to the rail, far from
+# the divider's switches; under the bottom vss rail a row of MIMs on one met3 plate joined to the rail, far from
 # the trunks: xdeoff, xdeon, xcl (vlow), xdoon, xdooff. met4 straps from stacks on the control lines
 # reach the top plates: the on lines' low and short, the off lines' high and long, so none cross.
-YCI = YBUSBOT - 3.0                               # bank inverter rows and footers
+YCI = YBUSBOT - 3.0                               # bank inverter rows and divider switches
 YCC, XCC = YBUSBOT, -3.8                          # even complement inverter's origin (odd: mirror)
 YDT = VSSB[0] - 0.4                               # the MIM row's top edge (capm)
 XDEC = (PB_MIM_W / 2 + 1.5, PB_MIM_W / 2 + 3.0 + DEC_MIM_W)   # inner edges: on, off MIMs
@@ -761,29 +762,30 @@ rect(top, "m4", -0.5, YDT - 1.0, 0.5, BUS["vlow"][1])
 vias(top, -0.5, BUS["vlow"][0], 0.5, BUS["vlow"][1], "m3", "m4")
 
 # plate-bias divider, vertical in the free lanes of the axis block (poly, li and met1 are unused
-# there): xrt1..xrt4 on the left from vdd down to vbias, xrb1..xrb5 on the right from vbias to foot
+# there): xrt1..xrt4 on the left from vdd down to vbias, xrb1..xrb4 on the right from vbias down to
+# mid, the switches' drains; xrb5 beside them from vlow to vss
 YR0 = AXIS_BOT + 1.5 + 2.08                      # body bottom
 XR = XIN + 0.6
-left = [res(top, YR0, -(XR + i * 1.0), vertical=True) for i in range(4)]
-right = [res(top, YR0, XR + i * 1.0, vertical=True) for i in range(5)]
+left = [res(top, YR0, -(XR + i * 1.0), l=PB_R_L, vertical=True) for i in range(4)]
+right = [res(top, YR0, XR + i * 1.0, l=PB_R_L, vertical=True) for i in range(5)]
 for grp, sgn, n in ((left, -1, 4), (right, 1, 5)):
     xa, xb = sorted((sgn * (XR - 0.675), sgn * (XR + (n - 1) + 0.675)))
-    resfield(top, xa, YR0 - 2.08 - 0.55, xb, YR0 + RB_L + 2.08 + 0.55, vertical=True)
-    for k in range(n - 1):                         # serpentine joins: top ends, then bottom ends
+    resfield(top, xa, YR0 - 2.08 - 0.55, xb, YR0 + PB_R_L + 2.08 + 0.55, vertical=True)
+    for k in range(min(n, 4) - 1):                 # serpentine joins: top ends, then bottom ends
         e = 1 if k % 2 == 0 else 0
         h1, h2 = grp[k][e], grp[k + 1][e]
         rect(top, "m1", min(h1[0], h2[0]), h1[1] + 0.4, max(h1[2], h2[2]), h1[1] + 1.0)
 XVB = -(XR + 4.0)                                 # vbias line (met1) outside xrt4
-XFT = XR + 5.0                                    # foot line (met1) outside xrb5
 h = left[3][0]
 rect(top, "m1", XVB - 0.15, h[1] + 0.4, h[2], h[1] + 1.0)
-h = right[4][1]
-rect(top, "m1", h[0], h[1] + 0.4, XFT + 0.15, h[1] + 1.0)
+h = right[4][1]                                   # xrb5's top to the vss vertical (met2)
+rect(top, "m1", h[0], h[1] + 0.4, XSV["vss"] + 0.5, h[1] + 1.0)
+vias(top, XSV["vss"], h[1] + 0.4, XSV["vss"] + 0.5, h[1] + 1.0, "m1", "m2")
 for h, net in ((left[0][0], "vdd"), (right[0][0], "vbias")):     # xrt1 to vdd, xrb1 to vbias
     rect(top, "m1", h[0], BUS[net][0], h[2], h[3])
     vias(top, h[0] - 0.05, BUS[net][0], h[2] + 0.05, BUS[net][1], "m1", "m3")
-XVL = (right[3][0][0] + right[4][0][2]) / 2       # vlow: the xrb4-xrb5 join down to its bus line
-rect(top, "m1", XVL - 0.15, BUS["vlow"][0], XVL + 0.15, right[3][0][1] + 0.5)
+XVL = (right[4][0][0] + right[4][0][2]) / 2       # vlow: xrb5's bottom down to its bus line
+rect(top, "m1", XVL - 0.15, BUS["vlow"][0], XVL + 0.15, right[4][0][1] + 0.5)
 vias(top, XVL - 0.15, BUS["vlow"][0], XVL + 0.15, BUS["vlow"][1], "m1", "m3")
 
 # xcd: 10 x 10 MIM on the axis above the mode capacitors; bottom plate (vss) by a met3 tab to the
@@ -798,25 +800,30 @@ rect(top, "m1", XVB - 0.15, BUS["vbias"][0], XVB + 0.15, YCD + 2.5)
 vias(top, XVB - 0.3, BUS["vbias"][0], XVB + 0.3, BUS["vbias"][1], "m1", "m3")
 rect(top, "m2", XSV["vss"], BUS["vss"][0], XSV["vss"] + 0.5, YCD + 2.5)
 
-# footers xfe (even_on), xfo (odd_on) beside the complement inverters: drains on the foot line
-# (met2), sources and taps on vss
-foot, _ = mos("footer", FOOT_W, 0.15, 1, "n", bars={"g": "top"})
+# divider switches xfe (even_on), xfo (odd_on) beside the complement inverters: drains on the mid
+# line (met2), sources up to the vlow bus (met2), taps on vss
+div_sw, _ = mos("divider_switch", DIV_SW_W, 0.15, 1, "n", bars={"g": "top"})
 YFT = YCI - 2.0
-YFL = YCI - 3.3                                   # foot line, under the inverters' drains
+YFL = YCI - 3.3                                   # mid line, under the inverters' drains
 for gate, sgn in (("even_on", -1), ("odd_on", 1)):
     xf0 = sgn * 9.0 - 0.385
-    place(top, foot, xf0, YFT)
-    yb = YFT + FOOT_W + 0.415
+    place(top, div_sw, xf0, YFT)
+    yb = YFT + DIV_SW_W + 0.415
     rect(top, "m1", min(xf0, ctl[gate]), yb - 0.145, max(xf0 + 0.77, ctl[gate] + 0.3), yb + 0.145)
-    vias(top, xf0 + 0.5, YFT + 0.2, xf0 + 0.755, YFT + FOOT_W - 0.2, "m1", "m2")
-    rect(top, "m2", xf0 + 0.45, YFL, xf0 + 0.8, YFT + FOOT_W - 0.2)
-    rect(top, "m1", xf0 + 0.015, YFT - 1.2, xf0 + 0.275, YFT + FOOT_W)
+    vias(top, xf0 + 0.5, YFT + 0.2, xf0 + 0.755, YFT + DIV_SW_W - 0.2, "m1", "m2")
+    rect(top, "m2", xf0 + 0.45, YFL, xf0 + 0.8, YFT + DIV_SW_W - 0.2)
+    vias(top, xf0 + 0.015, YFT + 0.2, xf0 + 0.275, YFT + DIV_SW_W - 0.2, "m1", "m2")
+    rect(top, "m2", xf0 - 0.05, YFT + 0.2, xf0 + 0.3, BUS["vlow"][1])
+    vias(top, xf0 - 0.05, BUS["vlow"][0], xf0 + 0.3, BUS["vlow"][1], "m2", "m3")
     tap(top, xf0 - 0.6, YFT - 1.5, xf0 + 1.4, YFT - 1.2)
     rect(top, "m1", xf0 - 0.6, VSSB[0], xf0 - 0.1, YFT - 1.2)
     vias(top, xf0 - 0.6, VSSB[0], xf0 - 0.1, VSSB[1], "m1", "m3")
-rect(top, "m2", -9.0 - 0.385 + 0.45, YFL, XFT + 0.15, YFL + 0.3)
-rect(top, "m1", XFT - 0.15, YFL, XFT + 0.15, right[4][1][3])
-vias(top, XFT - 0.15, YFL, XFT + 0.15, YFL + 0.3, "m1", "m2")
+h = right[3][0]                                   # mid: xrb4's bottom down beside the odd switch
+YMJ = YFT - 0.8                                   # its jog to met2, clear of the switch's tap
+rect(top, "m2", -9.0 - 0.385 + 0.45, YFL, h[2], YFL + 0.3)
+rect(top, "m1", h[0], YMJ, h[2], h[3])
+vias(top, h[0], YMJ, h[2], YMJ + 0.5, "m1", "m2")
+rect(top, "m2", h[0], YFL, h[2], YMJ + 0.5)
 
 # control lines (met1): from the axis block's top down to pins at the bottom edge
 YBOT = YDT - DEC_MIM_W - 0.8

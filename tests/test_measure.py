@@ -194,3 +194,28 @@ def test_bad_input_fails_the_process(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+def test_t90_against_a_settled_reference():
+    # the record ends at 0.5 V; against a 0.51 V reference 90% is 0.459 V, not 0.45 V
+    tau, start, clamp, t0 = 5e-9, 1e-4, 0.5, 2e-9
+    t = np.arange(0.0, 120e-9, STEP)
+    v = growing(t, 2e9, tau, start, clamp)
+    expected = tau * math.log(0.9 * 0.51 / start) - t0
+    assert measure.envelope_t90(t, v, t0, settled=0.51) == pytest.approx(expected, abs=10e-12)
+
+
+@pytest.mark.parametrize("settled, shown", [(0.25, "200.0%"), (1.0, "50.0%")])
+def test_t90_fails_when_the_record_ends_away_from_the_reference(settled, shown):
+    t = np.arange(0.0, 120e-9, STEP)
+    v = growing(t, 2e9, 5e-9, 1e-4, 0.5)
+    with pytest.raises(measure.MeasureError, match=f"ends at {shown}.*too short to judge"):
+        measure.envelope_t90(t, v, 0.0, settled=settled)
+
+
+def test_settled_envelope_of_a_sine_and_of_a_growing_record():
+    t, v = sine(2e9, 20e-9, amplitude=0.7)
+    assert measure.settled_envelope(t, v) == pytest.approx(0.7, rel=1e-3)
+    t = np.arange(0.0, 60e-9, STEP)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_envelope(t, growing(t, 2e9, 5e-9, 1e-4, 10.0))

@@ -189,9 +189,8 @@ def plot_startup(waves, target):
 
     figure, rows = plt.subplots(len(waves), 1, figsize=(6, 3.6), dpi=100, sharex=True)
     for axes, (band, (time, core_a, core_b)) in zip(np.atleast_1d(rows), waves.items()):
-        keep = (time >= 4) & (time <= 12)
-        axes.plot(time[keep], core_a[keep], lw=0.6, label="ap - an")
-        axes.plot(time[keep], core_b[keep], lw=0.6, label="bp - bn")
+        axes.plot(time, core_a, lw=0.3, label="ap - an")
+        axes.plot(time, core_b, lw=0.3, label="bp - bn")
         axes.set_ylabel(f"{band} (V)")
         axes.grid(alpha=0.3)
     np.atleast_1d(rows)[0].legend(fontsize=7, loc="upper left")

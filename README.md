@@ -25,7 +25,7 @@ Two identical NMOS cross-coupled cores share one four-port coil. Their relative 
 | vinmode_polsw | spice/vinmode_polsw.sp | four lvt transmission gates, their decoupled complement inverters, and the mode capacitors (four 7.0 um MIM halves) |
 | vinmode_bank_unit | spice/vinmode_bank_unit.sp | MIM (3.82 um square), NMOS switch, MIM, biased from the inverted bit through 48 kOhm |
 | vinmode_bank | spice/vinmode_bank.sp | 31 units a core, bit i as 2^i instances; the inverted bits swing from vlow to vbias |
-| vinmode_platebias | spice/vinmode_platebias.sp | divider that rests the off units' plates at 0.56 vdd and the on units' at 0.11 vdd while a pair is closed |
+| vinmode_platebias | spice/vinmode_platebias.sp | divider that rests the off units' plates at 0.56 vdd and the on units' at 0.11 vdd while a pair is closed; with both pairs open it draws nothing and holds them at vdd and vss |
 | vinmode_tail | spice/vinmode_tail.sp | res_high_po reference, lvt mirror into the centre tap |
 | vinmode_lobuf | spice/vinmode_lobuf.sp | MIM-coupled, self-biased three-stage buffer and driver, output low while disabled |
 | vinmode_tspc | spice/vinmode_tspc.sp | four TSPC divide-by-2 stages |

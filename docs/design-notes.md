@@ -10,6 +10,15 @@ Each entry is a design failure met while building the circuit: what failed, its 
 
 **The first fixed capacitance gave the wrong tuning range.** The tank's fixed part sets the ratio of the band ends. With 100 um of inverted lvt gate a node, the low band spanned 1.81 to 1.54 GHz (ratio 1.175 against the 1.228 that codes 1 and 30 need); with 50 um, 2.06 to 1.62 GHz (1.27). 75 um a node gave 1.233 in the low band and 1.174 in the high band, and the coil's inductances were then scaled to place code 1 at 1.99 and 2.63 GHz.
 
+## Plate bias and start-up
+
+**The bank's plates reached their rails hundreds of ns after en.** With both pairs open the divider's footer was off, so vbias and vlow rested at vdd. At en, vlow had to pull every on unit's plates from vdd to 0.11 vdd through the divider's bottom 48 kOhm segment and the bank inverters, against about 3 pF at code 16. Until it did, the on units' switches were off and the tank ran near code 0's frequency, and while vlow passed their turn-on they were lossy and the envelope fell. From power-down, extracted core, nominal devices, code 16, the envelope sat up to 9% above settled until 50 to 150 ns and then fell, to 55 to 63% of settled at tt and ss_cold and to 74 and 89% at the record's end at ff_hot; at 200 ns the LO ran at 1886 MHz against 1737 MHz settled (tt, low band) and at 2601 against 2266 MHz (ff_hot, high band). Three changes were run on the start-up bench, nominal devices:
+- Divider segments of about 11 kOhm (18.6 uA at tt against the budget's 20 uA), extracted core: 72 ns at tt in both bands, 67 and 70 ns at ss_cold, 96 and 95 ns at ff_hot. The envelope still dipped to 71% at tt, because the plates' charge, about 5 pC, still had to leave through vlow.
+- A diode-connected NMOS from vlow to the footer added to the first change, schematic core, tt: vlow fell to 0.75 V within 5 ns, but the inverted bit line bb4 followed through the bank inverter's 0.5 um NMOS only slowly (1.0 V at 50 ns, 0.4 V at 120 ns), and the envelope dipped to 50% at 50 ns (65 ns).
+- The divider's switches moved from its foot to just above vlow, with one segment from vlow to vss, and the 11 kOhm segments kept. With both pairs open the divider draws nothing, vbias rests at vdd and vlow at vss, so the on units' switches are on and the off units' off from the moment en rises. Extracted core: 5.0 to 5.9 ns at tt, ss_cold and ff_hot in both bands, the envelope within 1% of settled from 20 ns on, and the LO within 2 MHz of settled at 200 ns. At tt vbias falls from vdd with about 80 ns and is 27 mV above its rest at 300 ns. Power-down at ff_hot reads 0.60 uA (was 0.51), and the devices bench reads 1.84 and 2.03 V at tt and ff_hot, as before.
+
+**The start-up bench judged the envelope against its own plateau.** The bench recorded 35 ns and took the mean envelope of its last fifth as the settled amplitude. With the on units still off, the envelope sat on a plateau up to 9% above the true settled amplitude from about 15 ns, flat within the bench's 5% spread check, so the dip and the recovery lay after the record and the rows read 4 to 5 ns. The bench now runs the same code from the enabled operating point for 40 ns, started by a 1 mA, 0.2 ns pulse across each tank, as the settled reference, records 200 ns of the wake from power-down, and fails when the mean envelope of the record's last fifth is more than 3% from the reference. On the previous divider, extracted core, nominal devices, it failed at tt, ss_cold and ff_hot: the records ended at 67 and 60% (tt), 82 and 65% (ss_cold) and 87% of the settled amplitude (ff_hot, low band; the high band moved 20% within its last fifth). The 200 ns record takes about 95 CPU-s a sample, against 15 s for the 35 ns one; it is the shortest of those tried that the old rails fail at every corner (at 150 ns ff_hot's low band ended 4.5% above settled, close to the bound).
+
 ## Simulation
 
 **Whole-circuit transients were too slow for the sign-off's CPU budget.** At 5 ps steps the whole analog top took 1.66 s of CPU per ns, so a 6 us co-simulation would take about three hours. About 80% of that was the buffers and the prescaler, whose fast edges cost iterations. The co-simulations and their static sweeps now run with 25 ps steps and reltol = 5e-3, about 0.35 s per ns. That reads frequencies about 1.5% low, the same in the co-simulation and in its own static sweep, so the code gap is unaffected. A co-simulation that ran to 6.15 us still took about 41 CPU-minutes; ending it when done rises, and running it without other work beside it, brought each to 15 to 24 CPU-minutes, and the whole sign-off to 154.
