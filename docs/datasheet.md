@@ -9,7 +9,7 @@ Two identical NMOS cross-coupled cores share one four-port coil. Transmission ga
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | in | high wakes the tail, buffers, prescaler and logic; low powers the IP down |
+| en | in | high wakes the tail, buffers, prescaler and logic; low powers the IP down; hold low while the supply ramps |
 | band | in | 0 low band, 1 high band; while `en` is low it selects the pair that closes when `en` rises, and a change while `en` is high restarts the search in the new band |
 | win | in | 0 short window (16 reference cycles), 1 full window (256) |
 | tgt[11:0] | in | target LO frequency in MHz |
@@ -20,7 +20,7 @@ Two identical NMOS cross-coupled cores share one four-port coil. Transmission ga
 
 ## Operation
 
-With `en` low the tail, both buffers and the prescaler are off, the logic's clock is gated and both pairs of polarity switches are open. The plate-bias divider then draws no current and holds the bank's off plates at vdd and its on plates at vss, so the IP draws only leakage and the bank is already in its code's state when `en` rises. When `en` rises the tail starts the cores in the commanded polarity. The logic releases its reset after two reference cycles and waits eight cycles for the tank to settle. A count against 2100 MHz then checks that the cores run in the commanded band. Where they do not, both pairs are opened, the commanded pair is closed again and the count repeats, for as long as the mode is wrong, so `done` never rises in the other band. The code is then searched by successive approximation from code 16, and the last step takes the nearer of the last two codes, after which `done` rises and the code is held. The counter counts both edges of `pre`, the LO divided by 16, for 16 or 256 reference cycles, so one count is 16 MHz or 1 MHz of LO. The search can end at any code from 0 to 31. Codes 1 and 30 bracket both bands at every corner, so the ends are spare range.
+With `en` low the tail, both buffers and the prescaler are off, the logic's clock is gated and both pairs of polarity switches are open. The plate-bias divider then draws no current and holds the bank's off plates at vdd and its on plates at vss, so the IP draws only leakage and the bank is already in its code's state when `en` rises. Hold `en` low until the supply is within 1.62 to 1.98 V. The logic is cleared only while `en` is low, so `en` held high through power-up can leave `done` high with an arbitrary code, or both pairs open. When `en` rises the tail starts the cores in the commanded polarity. The logic releases its reset after two reference cycles and waits eight cycles for the tank to settle. A count against 2100 MHz then checks that the cores run in the commanded band. Where they do not, both pairs are opened, the commanded pair is closed again and the count repeats, for as long as the mode is wrong, so `done` never rises in the other band. The code is then searched by successive approximation from code 16, and the last step takes the nearer of the last two codes, after which `done` rises and the code is held. The counter counts both edges of `pre`, the LO divided by 16, for 16 or 256 reference cycles, so one count is 16 MHz or 1 MHz of LO. The search can end at any code from 0 to 31. Codes 1 and 30 bracket both bands at every corner, so the ends are spare range.
 
 A change of `win` or `tgt` while `en` is high restarts the search from code 16. A change of `band` first opens both pairs, then closes the other pair and restarts. Dropping `en` mid-search powers the IP down at once.
 

@@ -41,7 +41,7 @@ The plan was reviewed before design by reading the specification, the locked lim
 | R34 the coverage count does not wait for the on plates' rail | vlow dips from 0.183 to 0.064 V at start and recovers over 250 ns; code 30 reads 1.6981 GHz where it settles at 1.7002 GHz | medium | a plate-bias rail that returns within 1 mV in 10 ns | not built: signoff/pending, crossing_spare_ss_cold_rhigh_clow |
 | R35 the search sweep starts from the old kick | bench/search.inc and bench/power.sp start from the .ic without a reset | medium | start the sweep as the frequency benches do | not built: signoff/pending, search_sweep_start |
 | R36 no guard on a flop clocked ahead of the gate | such a flop draws about 0.3 uA at ff_hot in power-down, under what the powerdown row sees | low | a test of the synthesised netlist's clock sources | not built: signoff/pending, logic_clock_source_test |
-| R37 a supply ramp with en high leaves the logic unreset | every flop and the band latch power up at random | medium | the datasheet's power-up rule and a logic-bench case from random state | not built: signoff/pending, logic_power_up_case |
+| R37 a supply ramp with en high leaves the logic unreset | every flop and the band latch power up at random | medium | the datasheet's power-up rule and a logic-bench case from random state | the datasheet's Pins and Operation state the rule; the bench case is not built: signoff/pending, logic_power_up_case |
 | R38 the filter's resistor uses up the tail's noise | 100 kOhm and 30 pF give 32 to 43 pA/sqrt(Hz) at the output | medium | small R, large C, the resistor at most a third of the budget; the tail bench prints noise by contributor | the tail bench's contributors on the present tail; the filter is not built: signoff/pending, tail_noise (the candidate's resistor read 18.8 to 23.6 pA/sqrt(Hz), design notes, Tail) |
 | R39 a bypass ended on a copy leaves the copy's offset | 1 to 2 mV between the copy and the diode, 0.7% at 1 us | medium | short the filter's resistor after the bypass so the diode settles the gate; the settling row with the mismatch seeds | not built: signoff/pending, tail_noise (the candidate's phase 2 does this, design notes, Tail) |
 | R40 a constant-gm reference doubles the mixed crossings' gap | 1/(mu R^2) raises the resistor's 1.20 ratio to 1.44 | medium | a reference no more resistor-dependent than the present one, or none | not built: signoff/pending, tail_supply (the candidate's Vgs/R reference reads 1.39, a resistor-free loop found no operating point, design notes, Tail) |
