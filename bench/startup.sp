@@ -4,9 +4,9 @@ startup: en pin to 90% of the settled tank envelope and core-to-core phase, both
 vsupply vdd 0 {vdd}
 
 * en and the commanded pair rise together at 5 ns through 1 kohm, 50 ps edges, as the logic
-* drives them from power-down. the plate-bias rails start from their power-down rest, so the
-* wake records 200 ns, and a separate run of the same code from the enabled operating point
-* gives the settled amplitude that the wake's envelope is judged against
+* drives them from power-down. a separate 25 ns run of the same code from the enabled operating
+* point gives the settled amplitude and frequency; the wake's last 16 ns must agree with both, so
+* a bank whose plates have not reached their rails fails however soon the envelope grows
 ven en_source 0 dc {vdd} pwl(0 0 5n 0 5.05n {vdd})
 ren en_source en 1k
 veven even_source 0 dc {vdd} pwl(0 0 5n 0 5.05n {vdd})
@@ -62,7 +62,7 @@ let hold = 100e-12
 let f0 = vector(2)
 let f0[0] = 1.79e9
 let f0[1] = 2.43e9
-let record = 200e-9
+let record = 80e-9
 let band = 0
 while band < 2
   * operating point with en and the pair closed (dc values), noise referred to the tank
@@ -94,7 +94,7 @@ while band < 2
   end
   alter @gpulse_a[gain] = 1m
   save xdut.ap xdut.an
-  tran 20p 40n
+  tran 20p 25n
   if band = 0
     wrdata startup_low_settled.txt v(xdut.ap) v(xdut.an)
   else

@@ -29,10 +29,10 @@ def settled(path, amplitude, frequency=2.0e9, stop=20e-9):
     np.savetxt(path, np.column_stack([t, 0.6 + core_a / 2, t, 0.6 - core_a / 2]), fmt="%.10e")
 
 
-def wake(folder, band, tau, phase_deg, clamp=0.8, reference=0.8, stop=60e-9):
+def wake(folder, band, tau, phase_deg, clamp=0.8, reference=0.8, stop=60e-9, frequency=2.0e9):
     t = np.arange(0.0, stop, STEP)
     record(folder / f"startup_{band}.txt", t, grown(t, 5e-9, tau, clamp), phase_deg)
-    settled(folder / f"startup_{band}_settled.txt", reference)
+    settled(folder / f"startup_{band}_settled.txt", reference, frequency=frequency)
 
 
 def run(folder):
@@ -100,6 +100,28 @@ def test_record_that_ends_above_the_settled_run_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "low band" in result.stderr and "114.3%" in result.stderr
+
+
+def test_end_frequency_against_the_settled_run(tmp_path):
+    # the record runs at 2 GHz; settled runs at 1.994 and 2.006 GHz give +0.30% and -0.30%
+    wake(tmp_path, "low", 1e-9, 0.0, frequency=1.994e9)
+    wake(tmp_path, "high", 1e-9, 180.0, frequency=2.006e9)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = post_script.figures(result.stdout)
+    assert abs(found["low_end_offset_pct"] - 0.301) < 0.02
+    assert abs(found["high_end_offset_pct"] + 0.299) < 0.02
+
+
+@pytest.mark.parametrize("band, frequency, shown", [("low", 1.96e9, "+2.04%"), ("high", 2.04e9, "-1.96%")])
+def test_record_off_the_settled_frequency_fails(tmp_path, band, frequency, shown):
+    # a bank still off its code: the envelope agrees, the frequency is 2% away
+    for name, phase in (("low", 0.0), ("high", 180.0)):
+        wake(tmp_path, name, 1e-9, phase, frequency=frequency if name == band else 2.0e9)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert f"{band} band" in result.stderr and shown in result.stderr and "not settled" in result.stderr
+    assert result.stdout == ""
 
 
 def test_bands_are_not_swapped(tmp_path):

@@ -17,7 +17,7 @@ Each entry is a design failure met while building the circuit: what failed, its 
 - A diode-connected NMOS from vlow to the footer added to the first change, schematic core, tt: vlow fell to 0.75 V within 5 ns, but the inverted bit line bb4 followed through the bank inverter's 0.5 um NMOS only slowly (1.0 V at 50 ns, 0.4 V at 120 ns), and the envelope dipped to 50% at 50 ns (65 ns).
 - The divider's switches moved from its foot to just above vlow, with one segment from vlow to vss, and the 11 kOhm segments kept. With both pairs open the divider draws nothing, vbias rests at vdd and vlow at vss, so the on units' switches are on and the off units' off from the moment en rises. Extracted core: 5.0 to 5.9 ns at tt, ss_cold and ff_hot in both bands, the envelope within 1% of settled from 20 ns on, and the LO within 2 MHz of settled at 200 ns. At tt vbias falls from vdd with about 80 ns and is 27 mV above its rest at 300 ns. Power-down at ff_hot reads 0.60 uA (was 0.51), and the devices bench reads 1.84 and 2.03 V at tt and ff_hot, as before.
 
-**The start-up bench judged the envelope against its own plateau.** The bench recorded 35 ns and took the mean envelope of its last fifth as the settled amplitude. With the on units still off, the envelope sat on a plateau up to 9% above the true settled amplitude from about 15 ns, flat within the bench's 5% spread check, so the dip and the recovery lay after the record and the rows read 4 to 5 ns. The bench now runs the same code from the enabled operating point for 40 ns, started by a 1 mA, 0.2 ns pulse across each tank, as the settled reference, records 200 ns of the wake from power-down, and fails when the mean envelope of the record's last fifth is more than 3% from the reference. On the previous divider, extracted core, nominal devices, it failed at tt, ss_cold and ff_hot: the records ended at 67 and 60% (tt), 82 and 65% (ss_cold) and 87% of the settled amplitude (ff_hot, low band; the high band moved 20% within its last fifth). The 200 ns record takes about 95 CPU-s a sample, against 15 s for the 35 ns one; it is the shortest of those tried that the old rails fail at every corner (at 150 ns ff_hot's low band ended 4.5% above settled, close to the bound).
+**The start-up bench judged the envelope against its own plateau.** The bench recorded 35 ns and took the mean envelope of its last fifth as the settled amplitude. With the on units still off, the envelope sat on a plateau up to 9% above the true settled amplitude from about 15 ns, flat within the bench's 5% spread check, so the dip and the recovery lay after the record and the rows read 4 to 5 ns. The bench now runs the same code from the enabled operating point for 25 ns, started by a 1 mA, 0.2 ns pulse across each tank, as the settled reference, records 80 ns of the wake from power-down, and fails when the last fifth of the record is more than 3% from the reference's envelope or more than 0.5% from its frequency. On the previous divider, extracted core, nominal devices, it fails in both bands at tt, ss_cold and ff_hot: the records end 11 to 16% above the settled frequency, or 5 to 9% away from the settled envelope. A first form recorded 200 ns and judged the envelope alone. It failed the previous divider as well (the records ended at 60 to 87% of the settled envelope), but the whole sign-off then took 204 CPU-minutes, with 60 of them in this bench. The 80 ns form takes about 40 CPU-s a sample against 95 s. With the present divider the record ends with vbias still coming down, which leaves the LO 0.2 to 0.33% above settled and the envelope within 1% (nominal devices).
 
 ## Simulation
 

@@ -47,4 +47,4 @@ The plan was reviewed before design by reading the specification, the locked lim
 | R40 a constant-gm reference doubles the mixed crossings' gap | 1/(mu R^2) raises the resistor's 1.20 ratio to 1.44 | medium | a reference no more resistor-dependent than the present one, or none | not built: signoff/pending, tail_supply (the candidate's Vgs/R reference reads 1.39, a resistor-free loop found no operating point, design notes, Tail) |
 | R41 a larger output tunes the centre tap onto 4f0 | 0.3 to 0.45 pF on ct with 1.94 nH resonates at 5.4 to 6.6 GHz | medium | about 10 Ohm between the output and ct; devices at the codes nearest the resonance | not built: signoff/pending, ct_common_mode |
 | R42 codes 0 and 31 do not bound the device voltages | 2.036 V at low-band code 8 at ff_hot | high | run codes across the range in both bands, each bit's own plates | not built: signoff/pending, device_voltage |
-| R43 start-up timed on its own plateau | 90% held only 180 to 310 ns after en: the plate rails rested at vdd | high | divider switches above vlow; 200 ns record against a settled run | startup bench; tests/test_startup_post.py |
+| R43 start-up timed on its own plateau | 90% held only 180 to 310 ns after en: the plate rails rested at vdd | high | divider switches above vlow; 80 ns record against a settled run | startup bench; tests/test_startup_post.py |
