@@ -29,7 +29,7 @@ A change of `win` or `tgt` while `en` is high restarts the search from code 16. 
 The tables and plots below are generated from one sign-off run. Figures marked extracted come from the drawn core's extraction simulated with the other blocks as schematics, and those from a command bench come from the model, the logic's bench or the flow, as the last column says.
 
 <!-- datasheet: written by tools/datasheet.py, do not edit by hand -->
-Written by tools/datasheet.py from one run: commit 7ca620f, 2026-12-22 23:10 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held. The column 'from' names what the figure was simulated on: the extracted core with the other blocks as schematics, the schematic, or a command bench (the model, the logic's bench, the flow).
+Written by tools/datasheet.py from one run: commit ec29b90, 2026-12-23 18:54 UTC, `bash .ci/run (make clean; make test) on a clean clone`. Each figure is the worst over the samples at that corner; an empty cell is a corner at which the row is not held. The column 'from' names what the figure was simulated on: the extracted core with the other blocks as schematics, the schematic, or a command bench (the model, the logic's bench, the flow).
 
 ### Every row of the specification
 
@@ -39,21 +39,21 @@ Written by tools/datasheet.py from one run: commit 7ca620f, 2026-12-22 23:10 UTC
 | low_band_top: low band: the second-highest code frequency, extracted core | at least 1.9 GHz | 1.988 | 2.073 | 1.929 | extracted vinmode_core, rest schematic |
 | high_band_bottom: high band: the second-lowest code frequency, extracted core | at most 2.36 GHz | 2.201 | 2.33 | 2.082 | extracted vinmode_core, rest schematic |
 | high_band_top: high band: the second-highest code frequency, extracted core | at least 2.52 GHz | 2.648 | 2.76 | 2.551 | extracted vinmode_core, rest schematic |
-| startup_low: low band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.003 | 4.154 | 4.288 | extracted vinmode_core, rest schematic |
-| startup_high: high band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 4.774 | 5.02 | 4.868 | extracted vinmode_core, rest schematic |
-| polarity_low: low band: core-to-core phase away from the commanded 0 degrees (in-phase) | at most 15 deg | 0.02896 | 0.04589 | 0.02344 | extracted vinmode_core, rest schematic |
-| polarity_high: high band: core-to-core phase away from the commanded 180 degrees (antiphase) | at most 15 deg | 0.07203 | 0.09829 | 0.0397 | extracted vinmode_core, rest schematic |
-| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 0 | 1 | extracted vinmode_core, rest schematic |
-| search_high: high band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 1 | 1 | extracted vinmode_core, rest schematic |
-| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz | 9.652 | 8.731 | 11.11 | model, its parameters from the extracted core at that corner and sample |
-| model_agreement: model frequency at mid code against a transistor transient, worse band | at most 0.5 % | 0.1202 | 0.0774 | 0.1427 | model against a transient of the extracted core |
-| pn_low: low band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -109.4 | -108.1 | -110.7 | model (Leeson estimate) from .noise and transients of the extracted core |
+| startup_low: low band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 5.33 | 5.418 | 5.27 | extracted vinmode_core, rest schematic |
+| startup_high: high band: en pin to 90% of the settled differential tank amplitude, extracted core | at most 150 ns | 5.98 | 6.002 | 6.562 | extracted vinmode_core, rest schematic |
+| polarity_low: low band: core-to-core phase away from the commanded 0 degrees (in-phase) | at most 15 deg | 0.021 | 0.04419 | 0.01631 | extracted vinmode_core, rest schematic |
+| polarity_high: high band: core-to-core phase away from the commanded 180 degrees (antiphase) | at most 15 deg | 0.05573 | 0.06691 | 0.03446 | extracted vinmode_core, rest schematic |
+| search_low: low band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 0 | 0 | extracted vinmode_core, rest schematic |
+| search_high: high band: short-window search result against the best code of a static sweep of the same netlist | at most 4 codes | 1 | 1 | 0 | extracted vinmode_core, rest schematic |
+| residual: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model | at most 12 MHz | 9.742 | 8.762 | 11.07 | model, its parameters from the extracted core at that corner and sample |
+| model_agreement: model frequency at mid code against a transistor transient, worse band | at most 0.5 % | 0.1185 | 0.0738 | 0.1424 | model against a transient of the extracted core |
+| pn_low: low band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -109.4 | -108.1 | -110.8 | model (Leeson estimate) from .noise and transients of the extracted core |
 | pn_high: high band at 1 MHz offset, Leeson estimate from .noise | at most -105 dBc/Hz | -112.3 | -112.2 | -112.7 | model (Leeson estimate) from .noise and transients of the extracted core |
-| pn_low_stretch: stretch: low band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -109.4 | -108.1 | -110.7 | model (Leeson estimate) from .noise and transients of the extracted core |
+| pn_low_stretch: stretch: low band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -109.4 | -108.1 | -110.8 | model (Leeson estimate) from .noise and transients of the extracted core |
 | pn_high_stretch: stretch: high band at 1 MHz offset | at most -110 dBc/Hz (stretch) | -112.3 | -112.2 | -112.7 | model (Leeson estimate) from .noise and transients of the extracted core |
-| pn_band_gap: stretch: phase-noise difference between the bands | at most 3 dB (stretch) | 2.858 | 4.102 | 1.916 | model (Leeson estimate) from .noise and transients of the extracted core |
-| power: supply power while running, worse band, on transistors: the analog top, with the logic's own power from its flow stated beside | at most 20 mW | 12.5 |  |  | extracted vinmode_core, rest schematic |
-| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.5067 | extracted vinmode_core, rest schematic |
+| pn_band_gap: stretch: phase-noise difference between the bands | at most 3 dB (stretch) | 2.832 | 4.098 | 1.918 | model (Leeson estimate) from .noise and transients of the extracted core |
+| power: supply power while running, worse band, on transistors: the analog top, with the logic's own power from its flow stated beside | at most 20 mW | 12.53 |  |  | extracted vinmode_core, rest schematic |
+| powerdown: supply current of the whole IP with en low and refclk running, on transistors, the logic as its synthesised kit cells | at most 5 uA |  |  | 0.6017 | extracted vinmode_core, rest schematic |
 | prescaler_fmax: highest input frequency at which the prescaler, driven through its input buffer, divides by exactly 16 | at least 2.7 GHz | 3.5 | 3.1 | 3.5 | schematic |
 | buffer_stability: phase margin of the input buffer's bias feedback loop | at least 45 deg | 70.42 | 69.12 | 76.06 | schematic |
 | wake: en pin to done, short window, high band, whole circuit on transistors with the logic co-simulated, from power-down | at most 6 us | 4.763 |  |  | extracted vinmode_core, rest schematic |
@@ -67,12 +67,12 @@ Written by tools/datasheet.py from one run: commit 7ca620f, 2026-12-22 23:10 UTC
 | stuck_band_done: oscillator held in the low band's mode with the high band commanded: done raised at any time in the 7.5 us after en (0 or 1) | at most 0 count | 0 |  |  | configured |
 | stuck_band_pair: oscillator held in the low band's mode with the high band commanded: the even pair closed at any time (0 or 1) | at most 0 count | 0 |  |  | configured |
 | stuck_band_retries: oscillator held in the low band's mode with the high band commanded: times the odd pair was opened and closed again in the 7.5 us after en | at least 2 count | 10 |  |  | configured |
-| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.84 | 1.652 | 2.029 | extracted vinmode_core, rest schematic |
-| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.98 |  | extracted vinmode_core, rest schematic |
-| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.59 |  | extracted vinmode_core, rest schematic |
-| step_low: largest step between two codes that bracket an in-band target, low band: the residual is about half a step plus 0.5 MHz with the full window's 1 MHz count | at most 21 MHz | 17.64 | 14.47 | 20.72 | extracted vinmode_core, rest schematic |
-| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.53 | 14.84 | 20.61 | extracted vinmode_core, rest schematic |
-| residual_margin: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model, with 0.5 MHz kept inside the 12 MHz limit | at most 11.5 MHz | 9.652 | 8.731 | 11.11 | model, its parameters from the extracted core at that corner and sample |
+| device_voltage: largest voltage across any two terminals of any MOSFET of the core over settled cycles, both bands, codes 0 and 31, extracted core | at most 1.98 V | 1.84 | 1.653 | 2.029 | extracted vinmode_core, rest schematic |
+| locking_low: low band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 54.95 |  | extracted vinmode_core, rest schematic |
+| locking_high: high band: detuning of core a, in bank units of on-capacitance, at which the core-to-core phase error reaches 15 degrees | at least 2 units |  | 32.57 |  | extracted vinmode_core, rest schematic |
+| step_low: largest step between two codes that bracket an in-band target, low band: the residual is about half a step plus 0.5 MHz with the full window's 1 MHz count | at most 21 MHz | 17.64 | 14.47 | 20.73 | extracted vinmode_core, rest schematic |
+| step_high: largest step between two codes that bracket an in-band target, high band | at most 21 MHz | 17.54 | 14.86 | 20.61 | extracted vinmode_core, rest schematic |
+| residual_margin: worst frequency error after the full-window search, every 1 MHz target of both bands, from the model, with 0.5 MHz kept inside the 12 MHz limit | at most 11.5 MHz | 9.742 | 8.762 | 11.07 | model, its parameters from the extracted core at that corner and sample |
 | start_history: the coverage run's first code (low band, code 0) read again at its end, after every other code: the difference | at most 0.01 % | 0 | 0 | 0 | extracted vinmode_core, rest schematic |
 
 ### The drawn core
@@ -80,8 +80,8 @@ Written by tools/datasheet.py from one run: commit 7ca620f, 2026-12-22 23:10 UTC
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | core_area: area of the drawn core (pairs, polarity switches, both banks); the coil lies outside it | at most 100000 um2 |  |  |  | layout, 48441.7 at the bounding box of vinmode_core |
-| core_q_low: q of the core's tank capacitance at code 31, low band at 1.8 GHz, pairs at rest off | at least 30 | 79.64 | 92.57 | 74.12 | layout |
-| core_q_high: q of the core's tank capacitance at code 31, high band at 2.44 GHz, pairs at rest off | at least 30 | 73.88 | 85.32 | 70.01 | layout |
+| core_q_low: q of the core's tank capacitance at code 31, low band at 1.8 GHz, pairs at rest off | at least 30 | 80.06 | 93.43 | 74.36 | layout |
+| core_q_high: q of the core's tank capacitance at code 31, high band at 2.44 GHz, pairs at rest off | at least 30 | 74.28 | 86.13 | 70.26 | layout |
 
 ### Supply pushing, code 16
 
