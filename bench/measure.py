@@ -105,18 +105,30 @@ def envelope(t, v):
     return np.array(times), np.array(peaks)
 
 
-def settled_envelope(t, v, settle_fraction=0.2):
-    """Mean envelope of |v| over the record's last fraction, which must be flat within 5%."""
-    times, peaks = envelope(t, v)
-    window_start = t[-1] - settle_fraction * (t[-1] - t[0])
-    tail = peaks[times >= window_start]
-    if len(tail) < 4:
-        raise MeasureError(f"{len(tail)} half cycles in the settling window, at least 4 needed")
-    settled = tail.mean()
-    spread = (tail.max() - tail.min()) / settled
+def window_start(t, fraction):
+    """Start of the record's last fraction of its time span."""
+    return t[-1] - fraction * (t[-1] - t[0])
+
+
+def record_end(t, v, fraction):
+    keep = t >= window_start(t, fraction)
+    return t[keep], v[keep]
+
+
+def _settled_level(peaks):
+    if len(peaks) < 4:
+        raise MeasureError(f"{len(peaks)} half cycles in the settling window, at least 4 needed")
+    settled = peaks.mean()
+    spread = (peaks.max() - peaks.min()) / settled
     if spread > 0.05:
         raise MeasureError(f"envelope not settled: it moves {100 * spread:.1f}% in the settling window")
     return settled
+
+
+def settled_envelope(t, v, settle_fraction=0.2):
+    """Mean envelope of |v| over the record's last fraction, which must be flat within 5%."""
+    times, peaks = envelope(t, v)
+    return _settled_level(peaks[times >= window_start(t, settle_fraction)])
 
 
 def envelope_t90(t, v, t0, settled=None, settle_fraction=0.2, agree=0.03):
@@ -126,12 +138,11 @@ def envelope_t90(t, v, t0, settled=None, settle_fraction=0.2, agree=0.03):
     with it within agree, or the record is too short to judge. Without it the record's end
     stands in for the settled amplitude."""
     times, peaks = envelope(t, v)
-    window_start = t[-1] - settle_fraction * (t[-1] - t[0])
-    end = peaks[times >= window_start]
+    end = peaks[times >= window_start(t, settle_fraction)]
     if settled is not None and len(end) and abs(end.mean() - settled) > agree * settled:
         raise MeasureError(f"the record ends at {100 * end.mean() / settled:.1f}% of the settled "
                            f"amplitude, not within {100 * agree:.0f}%: too short to judge")
-    end_level = settled_envelope(t, v, settle_fraction)
+    end_level = _settled_level(end)
     if settled is None:
         settled = end_level
 

@@ -10,16 +10,12 @@ END_FRACTION = 0.2
 FREQUENCY_AGREE = 0.005
 
 
-def last(time, signal, fraction):
-    keep = time >= time[-1] - fraction * (time[-1] - time[0])
-    return time[keep], signal[keep]
-
-
 def settled_run(path):
     """Envelope and frequency of ap - an at the end of the run from the enabled operating point."""
     time, (ap, an) = measure.read_vectors(path)
     core_a = ap - an
-    return measure.settled_envelope(time, core_a, END_FRACTION), measure.frequency(*last(time, core_a, 0.5))
+    frequency = measure.frequency(*measure.record_end(time, core_a, 0.5))
+    return measure.settled_envelope(time, core_a, END_FRACTION), frequency
 
 
 def figures(path, settled, settled_frequency, commanded):
@@ -30,7 +26,7 @@ def figures(path, settled, settled_frequency, commanded):
         raise measure.MeasureError(f"{path}: en never rises")
     core_a, core_b = ap - an, bp - bn
     t90 = measure.envelope_t90(time, core_a, edges[0], settled=settled, settle_fraction=END_FRACTION)
-    offset = measure.frequency(*last(time, core_a, END_FRACTION)) / settled_frequency - 1
+    offset = measure.frequency(*measure.record_end(time, core_a, END_FRACTION)) / settled_frequency - 1
     if abs(offset) > FREQUENCY_AGREE:
         raise measure.MeasureError(f"the record ends {100 * offset:+.2f}% from the settled frequency, "
                                    f"not within {100 * FREQUENCY_AGREE:.1f}%: the bank has not settled")

@@ -771,7 +771,7 @@ right = [res(top, YR0, XR + i * 1.0, l=PB_R_L, vertical=True) for i in range(5)]
 for grp, sgn, n in ((left, -1, 4), (right, 1, 5)):
     xa, xb = sorted((sgn * (XR - 0.675), sgn * (XR + (n - 1) + 0.675)))
     resfield(top, xa, YR0 - 2.08 - 0.55, xb, YR0 + PB_R_L + 2.08 + 0.55, vertical=True)
-    for k in range(min(n, 4) - 1):                 # serpentine joins: top ends, then bottom ends
+    for k in range(3):                             # serpentine joins of four: xrb5 stands apart
         e = 1 if k % 2 == 0 else 0
         h1, h2 = grp[k][e], grp[k + 1][e]
         rect(top, "m1", min(h1[0], h2[0]), h1[1] + 0.4, max(h1[2], h2[2]), h1[1] + 1.0)
